@@ -1,0 +1,20 @@
+discriminator curve from five steady carriers
+.include chain.inc
+.include ../cells/fmfsk_top.sp
+
+* 1 mv peak at the pins
+.param offset=0
+vsig sp sn dc 0 sin(0 2m {carrier + offset})
+
+.save v(xtop.dout) v(xtop.pdp)
+.control
+set wr_singlescale
+set wr_vecnames
+foreach hz -6000 -3000 0 3000 6000
+  alterparam offset=$hz
+  reset
+  tran 22n 250u
+  wrdata carrier_$hz v(xtop.dout) v(xtop.pdp)
+end
+.endc
+.end

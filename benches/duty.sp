@@ -1,0 +1,15 @@
+duty cycle at lop for a weak carrier on a static offset
+.include chain.inc
+.include ../cells/fmfsk_top.sp
+
+* 100 uv peak and 20 mv of offset at the pins, twice that at the open source
+vsig sp sn dc 40m sin(40m 200u {carrier})
+
+.save v(xtop.lop)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 22n 40u
+wrdata duty_lop v(xtop.lop)
+.endc
+.end

@@ -1,0 +1,13 @@
+2-fsk record at 3.2 kb/s, +-10 khz, 100 uv peak
+.include chain.inc
+.include ../cells/fmfsk_top.sp
+.include fsk2_source.inc
+
+.save v(xtop.dout)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 22n 4.0625m
+wrdata fsk2_dout v(xtop.dout)
+.endc
+.end

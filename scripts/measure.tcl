@@ -1,0 +1,294 @@
+namespace eval measure {
+    namespace export *
+}
+
+# table reading
+
+proc measure::is_finite {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
+# Reads a file written by ngspice's wrdata with wr_singlescale and
+# wr_vecnames set: one header line of names, then rows of numbers.
+# Returns a dict of name -> list of values.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no readable file $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two rows of data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header of vector names"
+        }
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![measure::is_finite $field]} {
+                error "measure: $path line $row has a field that is no finite number: $field"
+            }
+            dict lappend table $name $field
+        }
+    }
+    return $table
+}
+
+# The column whose name matches the pattern, in lower case.
+proc measure::column {table pattern} {
+    set found [lsearch -all -inline [string tolower [dict keys $table]] [string tolower $pattern]]
+    if {[llength $found] != 1} {
+        error "measure: [llength $found] columns match $pattern in [dict keys $table]"
+    }
+    foreach name [dict keys $table] {
+        if {[string tolower $name] eq [lindex $found 0]} {
+            return [dict get $table $name]
+        }
+    }
+}
+
+# window averages
+
+# Time average of a sampled waveform between start and stop, by the
+# trapezoidal rule on the simulator's own (uneven) time points.
+proc measure::window_mean {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "measure: window $start to $stop lies outside the record [lindex $times 0] to [lindex $times end]"
+    }
+    set area 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $time > $start && $previous_time < $stop} {
+            set left [expr {max($previous_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set at_left [expr {$previous_value + $slope * ($left - $previous_time)}]
+            set at_right [expr {$previous_value + $slope * ($right - $previous_time)}]
+            set area [expr {$area + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Mean over the last whole number of carrier periods that fits
+# after start.
+proc measure::periods_mean {times values start frequency} {
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(([lindex $times end] - $start) / $period)}]
+    if {$count < 1} {
+        error "measure: less than one period of $frequency Hz after $start"
+    }
+    set stop [lindex $times end]
+    return [measure::window_mean $times $values [expr {$stop - $count * $period}] $stop]
+}
+
+# crossings and duty cycle
+
+# Times at which the waveform crosses the level, with linear
+# interpolation, as a list of {time rise|fall}.
+proc measure::crossings {times values level} {
+    set found {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {}} {
+            set below_before [expr {$previous_value < $level}]
+            set below_now [expr {$value < $level}]
+            if {$below_before != $below_now} {
+                set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                lappend found [list $at [expr {$below_now ? "fall" : "rise"}]]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# Mean high time over mean period, in percent, from the first rising
+# crossing after start to the last rising crossing, over at least
+# minimum whole periods.
+proc measure::duty {times values level start minimum} {
+    set edges {}
+    foreach edge [measure::crossings $times $values $level] {
+        if {[lindex $edge 0] >= $start} {
+            lappend edges $edge
+        }
+    }
+    while {[llength $edges] && [lindex $edges 0 1] ne "rise"} {
+        set edges [lrange $edges 1 end]
+    }
+    while {[llength $edges] && [lindex $edges end 1] ne "rise"} {
+        set edges [lrange $edges 0 end-1]
+    }
+    set periods [expr {max(0, [llength $edges] - 1) / 2}]
+    if {$periods < $minimum} {
+        error "measure: $periods whole periods after $start, fewer than $minimum"
+    }
+    set high 0.0
+    for {set index 0} {$index < [llength $edges] - 1} {incr index 2} {
+        lassign [lindex $edges $index] rise rise_kind
+        lassign [lindex $edges [expr {$index + 1}]] fall fall_kind
+        if {$rise_kind ne "rise" || $fall_kind ne "fall"} {
+            error "measure: crossings do not alternate near $rise"
+        }
+        set high [expr {$high + $fall - $rise}]
+    }
+    set span [expr {[lindex $edges end 0] - [lindex $edges 0 0]}]
+    return [expr {100.0 * $high / $span}]
+}
+
+# straight-line fit
+
+# Least-squares slope and intercept of ys against xs.
+proc measure::fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "measure: a fit needs three or more pairs, got $count x and [llength $ys] y"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "measure: every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Largest residual from the fitted line, in percent of the line's
+# change over the span of xs.
+proc measure::nonlinearity {xs ys} {
+    lassign [measure::fit $xs $ys] slope intercept
+    set span [expr {abs($slope) * ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+    if {$span == 0} {
+        error "measure: the fitted line is flat, so nonlinearity has no scale"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $slope * $x - $intercept))}]
+    }
+    return [expr {100.0 * $worst / $span}]
+}
+
+# bit slicing
+
+# Samples the waveform at each bit centre (first centre, then every
+# bit period) and slices at the mean of those samples. A higher level
+# is a 1. Returns the bits.
+proc measure::slice {times values first period count} {
+    set samples {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        set at [expr {$first + $bit * $period}]
+        if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+            error "measure: bit centre $at lies outside the record"
+        }
+        lappend samples [measure::value_at $times $values $at]
+    }
+    set threshold [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set bits {}
+    foreach sample $samples {
+        lappend bits [expr {$sample > $threshold ? 1 : 0}]
+    }
+    return $bits
+}
+
+proc measure::value_at {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        return [lindex $values [expr {max(0, $index)}]]
+    }
+    set left [lindex $times $index]
+    set right [lindex $times [expr {$index + 1}]]
+    set low [lindex $values $index]
+    set high [lindex $values [expr {$index + 1}]]
+    return [expr {$low + ($high - $low) * ($at - $left) / ($right - $left)}]
+}
+
+proc measure::bit_errors {bits pattern} {
+    if {[llength $bits] != [llength $pattern]} {
+        error "measure: [llength $bits] bits against a pattern of [llength $pattern]"
+    }
+    set errors 0
+    foreach bit $bits expected $pattern {
+        if {$expected ni {0 1}} {
+            error "measure: pattern holds $expected"
+        }
+        incr errors [expr {$bit != $expected}]
+    }
+    return $errors
+}
+
+# log reading
+
+# Values printed as 'name = number' in an ngspice log, as a dict of
+# lower-case name -> last value. A name printed as failed is an error.
+proc measure::log_values {path names} {
+    if {![file readable $path]} {
+        error "measure: no readable log $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                if {![measure::is_finite $value]} {
+                    error "measure: $path gives $name as $value"
+                }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "measure: $path prints no value of $name"
+        }
+    }
+    return $found
+}
+
+# The value of largest magnitude, sign kept.
+proc measure::worst_magnitude {values} {
+    if {![llength $values]} {
+        error "measure: no values to choose from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![measure::is_finite $value]} {
+            error "measure: $value is no finite number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
