@@ -1,0 +1,31 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEMO := build/signoff/.sim.discriminator+fsk2
+
+.PHONY: all build demo test unit signoff clean
+
+all: build demo
+
+build: benches/fsk2_source.inc
+
+benches/fsk2_source.inc: scripts/fsk2.tcl
+	tclsh scripts/fsk2.tcl source > $@
+
+demo: build
+	$(SIGNOFF) sim signoff/fmfskifstrip.toml discriminator fsk2 --corner tt
+	@cat $(DEMO)/spec/table.md
+
+test: build unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: build
+	@mkdir -p build/ci
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+limiter small-signal gain and band edges
+vdd vdd 0 {vdd}
+iref vdd iref 2u
+xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
+xlim vdd 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
+xwlimp limp 0 cparasitic c=8f
+xwlimn limn 0 cparasitic c=8f
+
+xdrv vdd 0 limp limn lop lon gp gn vbn vbp vpr vsw fmfsk_driver
+
+* floating source of 1.5 kohm
+vsig sp sn dc 0 ac 1
+rsp sp inp 750
+rsn sn inn 750
+
+* the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
+* have no preferred state, so newton needs a start
+.nodeset v(xlim.x1.extp)={vdd-0.52} v(xlim.x1.extn)={vdd-0.52} v(xlim.x2.extp)={vdd-0.52} v(xlim.x2.extn)={vdd-0.52}
+.nodeset v(xlim.x3.extp)={vdd-0.52} v(xlim.x3.extn)={vdd-0.52} v(xdrv.gbp)={vdd-0.52} v(xdrv.gbn)={vdd-0.52}
+.nodeset v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
+
+.control
+op
+let cell1_tail_v = v(xlim.x1.taila)
+let cell2_tail_v = v(xlim.x2.taila)
+let cell3_tail_v = v(xlim.x3.taila)
+echo "cell1_tail_v = $&cell1_tail_v"
+echo "cell2_tail_v = $&cell2_tail_v"
+echo "cell3_tail_v = $&cell3_tail_v"
+
+ac dec 50 100 100meg
+let pin = v(inp) - v(inn)
+let total = db((v(limp) - v(limn)) / pin)
+let stage1 = db((v(xlim.o1p) - v(xlim.o1n)) / pin)
+let stage2 = db((v(xlim.o2p) - v(xlim.o2n)) / (v(xlim.o1p) - v(xlim.o1n)))
+let stage3 = db((v(limp) - v(limn)) / (v(xlim.o2p) - v(xlim.o2n)))
+meas ac gain_db find total at=455k
+meas ac cell1_gain_db find stage1 at=455k
+meas ac cell2_gain_db find stage2 at=455k
+meas ac cell3_gain_db find stage3 at=455k
+let edge = gain_db - 3
+let edge1 = cell1_gain_db - 3
+let edge2 = cell2_gain_db - 3
+let edge3 = cell3_gain_db - 3
+meas ac fhigh when total=edge fall=last
+meas ac flow when total=edge rise=1
+meas ac pole1 when stage1=edge1 fall=last
+meas ac pole2 when stage2=edge2 fall=last
+meas ac pole3 when stage3=edge3 fall=last
+let fhigh_mhz = fhigh / 1e6
+let flow_khz = flow / 1e3
+let cell1_pole_mhz = pole1 / 1e6
+let cell2_pole_mhz = pole2 / 1e6
+let cell3_pole_mhz = pole3 / 1e6
+echo "fhigh_mhz = $&fhigh_mhz"
+echo "flow_khz = $&flow_khz"
+echo "cell1_pole_mhz = $&cell1_pole_mhz"
+echo "cell2_pole_mhz = $&cell2_pole_mhz"
+echo "cell3_pole_mhz = $&cell3_pole_mhz"
+.endc
+.end

@@ -1,0 +1,32 @@
+limiter input noise at 455 kHz
+vdd vdd 0 {vdd}
+iref vdd iref 2u
+xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
+xlim vdd 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
+xdrv vdd 0 limp limn lop lon gp gn vbn vbp vpr vsw fmfsk_driver
+xwlimp limp 0 cparasitic c=8f
+xwlimn limn 0 cparasitic c=8f
+
+* the source resistors are noiseless, so the figure holds the termination and the limiter only
+vsig sp sn dc 0 ac 1
+rsp sp inp 750 noisy=0
+rsn sn inn 750 noisy=0
+
+* this ngspice has no noise analysis under klu, so the sparse solver is used here
+.options sparse
+
+* the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
+* have no preferred state, so newton needs a start
+.nodeset v(xlim.x1.extp)={vdd-0.52} v(xlim.x1.extn)={vdd-0.52} v(xlim.x2.extp)={vdd-0.52} v(xlim.x2.extn)={vdd-0.52}
+.nodeset v(xlim.x3.extp)={vdd-0.52} v(xlim.x3.extn)={vdd-0.52} v(xdrv.gbp)={vdd-0.52} v(xdrv.gbn)={vdd-0.52}
+.nodeset v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
+
+.control
+ac lin 1 455k 455k
+let gain = mag((v(limp) - v(limn)) / (v(inp) - v(inn)))
+noise v(limp,limn) vsig lin 1 455k 455k
+setplot noise1
+let en_nv_rthz = 1e9 * onoise_spectrum / ac1.gain
+echo "en_nv_rthz = $&en_nv_rthz"
+.endc
+.end

@@ -1,0 +1,81 @@
+.subckt fmfsk_driver vdd vss inp inn lop lon gp gn vbn vbp vpr vsw
+
+* input cell, pair a
+xma1 outn inp taila vss sg13_lv_nmos w=8u l=1u ng=2  ; weak inversion at 2 uA, area for offset
+xma2 outp inn taila vss sg13_lv_nmos w=8u l=1u ng=2  ; matches xma1
+xta taila vbn vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, four bias units
+
+* offset extractor
+xpr1 inp gbp vdd vss vpr fmfsk_pseudo_res
+xpr2 inn gbn vdd vss vpr fmfsk_pseudo_res
+xce1 gbp vss cap_cmim w=51.6u l=51.6u  ; 4 pF, 4 kHz with the pseudo-resistor
+xce2 gbn vss cap_cmim w=51.6u l=51.6u  ; matches xce1
+
+* input cell, pair b
+* Drains are crossed onto the opposite loads, so below the extractor corner
+* pair b cancels the input offset that pair a amplifies.
+xmb1 outp gbp tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; carries no signal, long and large for offset
+xmb2 outn gbn tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; matches xmb1
+xtb tailb vbn vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, equal to pair a
+
+* bleed sources and loads
+xpb1 outp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 2 uA, carries pair b's dc
+xpb2 outn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; matches xpb1
+xrl1 vdd outp vss rppd w=0.5u l=550u  ; 280 kohm, 0.56 V at 2 uA
+xrl2 vdd outn vss rppd w=0.5u l=550u  ; matches xrl1
+
+* differential to single ended
+xmd1 mir outn taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA per side
+xmd2 sgl outp taild vss sg13_lv_nmos w=2u l=1u  ; matches xmd1
+xtd taild vbn vss vss sg13_lv_nmos w=4u l=1u ng=2  ; 2 uA, two bias units
+xpm1 mir mir vdd vdd sg13_lv_pmos w=4u l=2u  ; mirror at the bias unit
+xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1
+
+* slicer
+* A copy of the mirror device against one bias unit trips at the mirror level,
+* which is where the single-ended output rests when balanced. A plain inverter
+* trips 0.15 V lower and skews the duty cycle by 2 % at small signal.
+xsp slice sgl vdd vdd sg13_lv_pmos w=4u l=2u  ; same as xpm1, trips at the mirror level
+xsn slice vbn vss vss sg13_lv_nmos w=2u l=1u  ; 1 uA unit sink
+
+* restoring inverters
+xi1n sgla slice vss vss sg13_lv_nmos w=0.5u l=0.5u  ; long, limits crowbar on the slow fall
+xi1p sgla slice vdd vdd sg13_lv_pmos w=1u l=0.5u  ; matches xi1n
+xi2n sglb sgla vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, light load
+xi2p sglb sgla vdd vdd sg13_lv_pmos w=1u l=0.13u  ; matches xi2n
+xi3n sglbb sglb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, light load
+xi3p sglbb sglb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; matches xi3n
+
+* tank drive
+xlpn lop sglb vss vss sg13_lv_nmos w=1u l=0.13u  ; 10 ns edge into Cq
+xlpp lop sglb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; matches xlpn
+xlnn lon sglbb vss vss sg13_lv_nmos w=1u l=0.13u  ; matches xlpn
+xlnp lon sglbb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; matches xlpp
+
+* detector gate drive, low level vsw
+* An nmos pull-down to vsw sees only 0.45 V of gate drive with a large body
+* effect and takes 300 ns, so the pull-down is a pmos whose gate swings to vss.
+xgpu gp sglb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; pulls the top gate to vdd
+xgpd vsw sglbb gp vdd sg13_lv_pmos w=2u l=0.13u  ; pulls the top gate to vsw in a few ns
+xgnu gn sglbb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; matches xgpu
+xgnd vsw sglb gn vdd sg13_lv_pmos w=2u l=0.13u  ; matches xgpd
+
+* vsw decoupling
+* Each falling gate edge dumps the top device's gate charge into vsw. Without
+* local decoupling the two detector halves drew unequal currents and pdp and
+* pdn split by 22 mV at tt.
+xcs1 vsw vdd cap_cmim w=57.7u l=57.7u  ; 5 pF, vsw is referred to vdd
+xcs2 vsw vdd cap_cmim w=57.7u l=57.7u  ; with xcs1 keeps the split under 5 mV
+
+* wire loads
+xcw1 outp vss cparasitic c=5f
+xcw2 outn vss cparasitic c=5f
+xcw3 gbp vss cparasitic c=5f
+xcw4 gbn vss cparasitic c=5f
+xcw5 sgl vss cparasitic c=5f
+xcw6 slice vss cparasitic c=5f
+xcw7 sgla vss cparasitic c=5f
+xcw8 sglb vss cparasitic c=5f
+xcw9 sglbb vss cparasitic c=5f
+
+.ends fmfsk_driver

@@ -1,0 +1,18 @@
+.subckt fmfsk_pseudo_res a b vdd vss vpr
+
+* swing reduction
+* A limited input of 0.28 V per side pumps the stored level up by some 0.2 V,
+* because the follower's body effect makes the pair conduct more on the high
+* half cycle. This 80 kHz low-pass leaves about 50 mV at f, where the pair
+* stays near its linear range and the level moves by a few mV.
+xrf a f vss rhigh w=0.5u l=338u  ; 1 Mohm, rhigh keeps the edge capacitance on the cell output low
+xcf f vss cap_cmim w=36.5u l=36.5u  ; 2 pF, 80 kHz with xrf
+
+* balanced pair
+xp1 f g c c sg13_lv_pmos w=0.5u l=4u  ; 5 nA at the vpr-set VSG, 8 Mohm with xp2
+xp2 b g c c sg13_lv_pmos w=0.5u l=4u  ; matches xp1
+xfol vdd c g vss sg13_lv_nmos w=0.3u l=20u  ; 40 nA, only charges the two small gates
+xsink g vpr vss vss sg13_lv_nmos w=0.5u l=4u  ; same as the diode that makes vpr
+xwc c vss cparasitic c=2f
+
+.ends fmfsk_pseudo_res
