@@ -14,4 +14,4 @@ rtkn tkn vtk 57.2k
 cload dout 0 10p
 rload dout 0 1meg
 
-.param ctank=120.2p carrier=455k
+.param ctank=120.15p carrier=455k

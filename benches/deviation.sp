@@ -5,7 +5,7 @@ buffer following at the widest deviation
 .param offset=0
 vsig sp sn dc 0 sin(0 2m {carrier + offset})
 
-.save v(xtop.dout) v(xtop.xfilt.lp)
+.save v(dout) v(xtop.xfilt.lp)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -13,7 +13,7 @@ foreach hz -10000 10000
   alterparam offset=$hz
   reset
   tran 22n 250u
-  wrdata carrier_$hz v(xtop.dout) v(xtop.xfilt.lp)
+  wrdata carrier_$hz v(dout) v(xtop.xfilt.lp)
 end
 .endc
 .end

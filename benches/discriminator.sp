@@ -6,7 +6,7 @@ discriminator curve from five steady carriers
 .param offset=0
 vsig sp sn dc 0 sin(0 2m {carrier + offset})
 
-.save v(xtop.dout) v(xtop.pdp)
+.save v(dout) v(xtop.pdp)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -14,7 +14,7 @@ foreach hz -6000 -3000 0 3000 6000
   alterparam offset=$hz
   reset
   tran 22n 250u
-  wrdata carrier_$hz v(xtop.dout) v(xtop.pdp)
+  wrdata carrier_$hz v(dout) v(xtop.pdp)
 end
 .endc
 .end

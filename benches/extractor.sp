@@ -30,10 +30,10 @@ xwgps gps 0 cparasitic c=10f
 xwgns gns 0 cparasitic c=10f
 
 * the extractor nodes sit on 4 pF behind some 10 Mohm, so they start at the input level
-.ic v(xlimw.x1.extp)={vdd-0.52} v(xlimw.x1.extn)={vdd-0.52} v(xlimw.x2.extp)={vdd-0.52} v(xlimw.x2.extn)={vdd-0.52} v(xlimw.x3.extp)={vdd-0.52} v(xlimw.x3.extn)={vdd-0.52}
-.ic v(xdrvw.gbp)={vdd-0.52} v(xdrvw.gbn)={vdd-0.52}
-.ic v(xlims.x1.extp)={vdd-0.52} v(xlims.x1.extn)={vdd-0.52} v(xlims.x2.extp)={vdd-0.52} v(xlims.x2.extn)={vdd-0.52} v(xlims.x3.extp)={vdd-0.52} v(xlims.x3.extn)={vdd-0.52}
-.ic v(xdrvs.gbp)={vdd-0.52} v(xdrvs.gbn)={vdd-0.52}
+.ic v(xlimw.x1.extp)={vdd-0.47} v(xlimw.x1.extn)={vdd-0.47} v(xlimw.x2.extp)={vdd-0.47} v(xlimw.x2.extn)={vdd-0.47} v(xlimw.x3.extp)={vdd-0.47} v(xlimw.x3.extn)={vdd-0.47}
+.ic v(xdrvw.gbp)={vdd-0.47} v(xdrvw.gbn)={vdd-0.47}
+.ic v(xlims.x1.extp)={vdd-0.47} v(xlims.x1.extn)={vdd-0.47} v(xlims.x2.extp)={vdd-0.47} v(xlims.x2.extn)={vdd-0.47} v(xlims.x3.extp)={vdd-0.47} v(xlims.x3.extn)={vdd-0.47}
+.ic v(xdrvs.gbp)={vdd-0.47} v(xdrvs.gbn)={vdd-0.47}
 
 * the stored levels start at the input level and move by a few mV, so the last 45 periods of 120 us are judged
 .tran 50n 120u

@@ -3,11 +3,11 @@
 .include ../cells/fmfsk_top.sp
 .include fsk2_source.inc
 
-.save v(xtop.dout)
+.save v(dout)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 22n 4.0625m
-wrdata fsk2_dout v(xtop.dout)
+wrdata fsk2_dout v(dout)
 .endc
 .end

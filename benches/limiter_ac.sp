@@ -15,8 +15,8 @@ rsn sn inn 750
 
 * the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
 * have no preferred state, so newton needs a start
-.nodeset v(xlim.x1.extp)={vdd-0.52} v(xlim.x1.extn)={vdd-0.52} v(xlim.x2.extp)={vdd-0.52} v(xlim.x2.extn)={vdd-0.52}
-.nodeset v(xlim.x3.extp)={vdd-0.52} v(xlim.x3.extn)={vdd-0.52} v(xdrv.gbp)={vdd-0.52} v(xdrv.gbn)={vdd-0.52}
+.nodeset v(xlim.x1.extp)={vdd-0.47} v(xlim.x1.extn)={vdd-0.47} v(xlim.x2.extp)={vdd-0.47} v(xlim.x2.extn)={vdd-0.47}
+.nodeset v(xlim.x3.extp)={vdd-0.47} v(xlim.x3.extn)={vdd-0.47} v(xdrv.gbp)={vdd-0.47} v(xdrv.gbn)={vdd-0.47}
 .nodeset v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
 .control

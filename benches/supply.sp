@@ -29,11 +29,11 @@ vsig sp sn dc 0 sin(0 2m {carrier} 60u)
 .tran 22n 120u
 .meas tran idle_total avg i(vdd) from=38.022u to=60u
 .meas tran carrier_total avg i(vdd) from=98.022u to=120u
-.meas tran bias_ua avg par('-1e6*i(vibias)') from=98.022u to=120u
-.meas tran limiter_ua avg par('-1e6*i(vilim)') from=98.022u to=120u
-.meas tran driver_ua avg par('-1e6*i(vidrv)') from=98.022u to=120u
-.meas tran detector_ua avg par('-1e6*i(videt)') from=98.022u to=120u
-.meas tran filter_ua avg par('-1e6*i(vifilt)') from=98.022u to=120u
+.meas tran bias_ua avg par('1e6*i(vibias)') from=98.022u to=120u
+.meas tran limiter_ua avg par('1e6*i(vilim)') from=98.022u to=120u
+.meas tran driver_ua avg par('1e6*i(vidrv)') from=98.022u to=120u
+.meas tran detector_ua avg par('1e6*i(videt)') from=98.022u to=120u
+.meas tran filter_ua avg par('1e6*i(vifilt)') from=98.022u to=120u
 .meas tran idle_ua param='-1e6*idle_total'
 .meas tran carrier_ua param='-1e6*carrier_total'
 .meas tran idd_ua param='max(idle_ua, carrier_ua)'

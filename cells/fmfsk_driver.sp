@@ -14,14 +14,14 @@ xce2 gbn vss cap_cmim w=51.6u l=51.6u  ; matches xce1
 * input cell, pair b
 * Drains are crossed onto the opposite loads, so below the extractor corner
 * pair b cancels the input offset that pair a amplifies.
-xmb1 outp gbp tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; carries no signal, long and large for offset
+xmb1 outp gbp tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; pair a's W/L, so its gm matches at every corner
 xmb2 outn gbn tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; matches xmb1
 xtb tailb vbn vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, equal to pair a
 
 * bleed sources and loads
-xpb1 outp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 2 uA, carries pair b's dc
-xpb2 outn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; matches xpb1
-xrl1 vdd outp vss rppd w=0.5u l=550u  ; 280 kohm, 0.56 V at 2 uA
+xpb1 outp vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; 2.5 uA, leaves 1.5 uA in the load
+xpb2 outn vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; matches xpb1
+xrl1 vdd outp vss rppd w=0.5u l=550u  ; 280 kohm, 0.42 V at 1.5 uA
 xrl2 vdd outn vss rppd w=0.5u l=550u  ; matches xrl1
 
 * differential to single ended
@@ -37,6 +37,14 @@ xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1
 * trips 0.15 V lower and skews the duty cycle by 2 % at small signal.
 xsp slice sgl vdd vdd sg13_lv_pmos w=4u l=2u  ; same as xpm1, trips at the mirror level
 xsn slice vbn vss vss sg13_lv_nmos w=2u l=1u  ; 1 uA unit sink
+
+* slicer hysteresis
+* A balanced input leaves the slicer and the first inverters at their trip
+* points, where the DC solution hangs on nV at the extractor nodes and the
+* operating point does not converge. A 0.1 uA feedback gives about 3 mV of
+* hysteresis at sgl, which both edges see alike.
+xsh1 slice sgla hyst vdd sg13_lv_pmos w=0.5u l=0.13u  ; switch, on while slice is high
+xsh2 hyst vbp vdd vdd sg13_lv_pmos w=0.4u l=2u  ; a tenth of a bias unit
 
 * restoring inverters
 xi1n sgla slice vss vss sg13_lv_nmos w=0.5u l=0.5u  ; long, limits crowbar on the slow fall

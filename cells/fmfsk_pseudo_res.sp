@@ -15,4 +15,14 @@ xfol vdd c g vss sg13_lv_nmos w=0.3u l=20u  ; 40 nA, only charges the two small 
 xsink g vpr vss vss sg13_lv_nmos w=0.5u l=4u  ; same as the diode that makes vpr
 xwc c vss cparasitic c=2f
 
+* clamps
+* Beyond about 0.1 V the pair saturates at a few nA and the node behind it is
+* left with almost no DC conductance, which stalls Newton and stretches
+* power-up to about half a millisecond. These diodes hold f, b and c within one
+* threshold of each other and stay off at the 50 mV that f carries in limiting.
+xcl1 b b f f sg13_lv_pmos w=1u l=0.5u  ; conducts from f to b above one |Vtp|
+xcl2 f f b b sg13_lv_pmos w=1u l=0.5u  ; matches xcl1, other direction
+xcl3 f f c c sg13_lv_pmos w=1u l=0.5u  ; keeps c from floating above f
+xcl4 b b c c sg13_lv_pmos w=1u l=0.5u  ; keeps c from floating above b
+
 .ends fmfsk_pseudo_res

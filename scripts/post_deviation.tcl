@@ -7,7 +7,7 @@ foreach offset {-10000 10000} {
     set table [measure::read_table [file join $env(SIGNOFF_DIR) carrier_$offset]]
     set times [measure::column $table time]
     set frequency [expr {$carrier + $offset}]
-    set out [measure::periods_mean $times [measure::column $table v(xtop.dout)] $settled $frequency]
+    set out [measure::periods_mean $times [measure::column $table v(dout)] $settled $frequency]
     set filtered [measure::periods_mean $times [measure::column $table v(xtop.xfilt.lp)] $settled $frequency]
     dict set level $offset $out
     lappend errors [expr {1e3 * ($out - $filtered)}]

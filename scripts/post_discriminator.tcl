@@ -17,7 +17,7 @@ foreach offset $expected {
     set times [measure::column $table time]
     set frequency [expr {$carrier + $offset}]
     lappend khz [expr {$offset / 1000.0}]
-    lappend dout [measure::periods_mean $times [measure::column $table v(xtop.dout)] $settled $frequency]
+    lappend dout [measure::periods_mean $times [measure::column $table v(dout)] $settled $frequency]
     lappend pdp [measure::periods_mean $times [measure::column $table v(xtop.pdp)] $settled $frequency]
 }
 

@@ -69,7 +69,7 @@ test table-no-header {a table without vector names fails} -body {
 } -returnCodes error -match glob -result "*no header*"
 
 test column-absent {asking for a vector that is not there fails} -body {
-    measure::column [measure::read_table [file join $cases table_ok.txt]] v(xtop.dout)
+    measure::column [measure::read_table [file join $cases table_ok.txt]] v(dout)
 } -returnCodes error -match glob -result "*0 columns match*"
 
 # averages
@@ -259,7 +259,7 @@ proc discriminator_records {folder offsets slope} {
         set body [format {0.3 + %g * %g + 0.02 * sin(4 * acos(-1) * %g * $t)} $slope [expr {$offset / 1000.0}] $frequency]
         lassign [waveform $body 250e-6 11e-9] times dout
         set pdp [lmap value $dout {expr {$value + 0.001}}]
-        write_table [file join $folder carrier_$offset] {time v(xtop.dout) v(xtop.pdp)} [list $times $dout $pdp]
+        write_table [file join $folder carrier_$offset] {time v(dout) v(xtop.pdp)} [list $times $dout $pdp]
     }
 }
 
@@ -293,5 +293,31 @@ test post-discriminator-missing {a missing carrier fails} -setup {
 } -cleanup {
     removeDirectory post_disc_short
 } -returnCodes error -match glob -result "*not the carriers*"
+
+# bench times
+
+test bench-times-known {a run written 10 s after its deck takes 10 s} -setup {
+    set root [makeDirectory times]
+    file mkdir [file join $root spec duty tt]
+    set folder [file join $root spec duty tt]
+    close [open [file join $folder run.sp] w]
+    close [open [file join $folder run.log] w]
+    file mtime [file join $folder run.sp] 1000000
+    file mtime [file join $folder run.log] 1000010
+} -body {
+    namespace eval times {source [file join $::here .. scripts bench_times.tcl]}
+    times::bench_table $root
+} -cleanup {
+    removeDirectory times
+} -result {{duty 1 10 10}}
+
+test bench-times-missing {a folder with no runs fails} -setup {
+    set root [makeDirectory times_empty]
+} -body {
+    namespace eval times {source [file join $::here .. scripts bench_times.tcl]}
+    times::bench_table $root
+} -cleanup {
+    removeDirectory times_empty
+} -returnCodes error -match glob -result "*no folder*"
 
 cleanupTests
