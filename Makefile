@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/.sim.discriminator+fsk2
 
-.PHONY: all build demo test unit signoff clean
+.PHONY: all build demo test unit signoff plots clean
 
 all: build demo
 
@@ -26,6 +26,12 @@ signoff: build
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
 	done
+
+plots:
+	$(SIGNOFF) sim signoff/fmfskifstrip.toml waveform --corner tt
+	gnuplot -e "data='build/signoff/fmfskifstrip.sim.waveform/spec/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'" scripts/plot_waveform.gp
+	tclsh scripts/discriminator_data.tcl build/signoff/fmfskifstrip/spec/discriminator > build/discriminator.dat
+	gnuplot -e "data='build/discriminator.dat'; out='doc/plots/discriminator.png'" scripts/plot_discriminator.gp
 
 clean:
 	rm -rf build

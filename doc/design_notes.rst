@@ -7,7 +7,7 @@ Gain cell
 ---------
 
 Low cell gain from NMOS output conductance
-   The plan assumed a drain resistance of 2 Mohm or more at each output. The kit's NMOS in weak inversion shows a drain conductance of about I/1 V that hardly falls with length (pair A at L 1 um gave 5.5 uS, pair B at L 8 um gave 2.2 uS at 4.5 uA, tt). Against the 7.3 uS load the cell gave 17.4 dB, about 52 dB for three cells. A cross-coupled NMOS pair on a 0.5 uA tail (xm9, xm10) now takes back about 6.9 uS at each output, which brings the cell to 21.3 dB at tt and 19.5 dB at ff. The net output conductance stays positive at every corner run (10.9 uS at ff).
+   The plan assumed a drain resistance of 2 Mohm or more at each output. The kit's NMOS in weak inversion shows a drain conductance of about I/1 V that hardly falls with length (pair A at L 1 um gave 5.5 uS, pair B at L 8 um gave 2.2 uS at 4.5 uA, tt). Against the 7.3 uS load the cell gave 17.4 dB, about 52 dB for three cells. A cross-coupled NMOS pair (xm9, xm10) now takes back part of it at each output. On a 0.5 uA tail it took back about 6.9 uS and brought the cell to 21.3 dB at tt and 19.5 dB at ff. After the pairs were equalised (see Integration) its tail was raised to 0.75 uA, and the cell gives 22.6 to 23.0 dB at tt. The net output conductance stayed positive at every corner run.
 
 Mirror ratio of wide single-finger devices
    A tail drawn as w=16u with one finger carried 12.5 uA where eight 2 um units gave 8 uA (narrow-width effect in the unit). Every mirror device now uses finger widths equal to its bias unit.
@@ -49,7 +49,19 @@ Integration
 -----------
 
 DC gain left by the feedforward cancellation
-   At DC each gain cell's gain is the difference of the two pairs' transconductances times its output resistance. With pair A at gm 116 uS and pair B at 87 uS (different inversion levels), a cell keeps a DC gain of about 4, and 20 mV of static offset at the pins gave 110 mV at the limiter output (whole chain with a linear stand-in for the pseudo-resistor, diagnostic deck op_lin.sp).
+   At DC each gain cell's gain is the difference of the two pairs' transconductances times its output resistance. With pair A at gm 116 uS and pair B (w=40u l=8u) at 87 uS, the pairs ran at different inversion levels and a cell kept a DC gain of about 4. 20 mV of static offset at the pins gave 110 mV at the limiter output (whole chain with a linear stand-in for the pseudo-resistor, diagnostic deck op_lin.sp). Pair B is now w=34u l=2u ng=4, whose gm per W/L at l=2u is about 2 % above pair A's, so its width is trimmed to match. The DC gain of a cell is -0.05 at tt and +0.06 at ff, and of the driver's input cell -0.14 and -0.10 (private DC sweeps, dcx_tt.sp and dcx_ff.sp). The loads were lengthened to 171 kohm and the bleed sources raised to six units to keep the gain and the tail headroom.
 
 Whole-chain operating point
-   The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Nodesets on every extractor and pseudo-resistor node, consistent nodesets on the driver's logic nodes, rshunt and a lower gmin did not help. A linear 10 Mohm in place of the pseudo-resistor converged at once.
+   The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Beyond about 0.1 V the balanced pair saturates at a few nA, so the extractor node has almost no DC conductance (a diagnostic 100 Mohm in parallel converged). Four clamp PMOS in each element now hold its nodes within one threshold of each other and stay off at the 50 mV left after the low-pass. The 192-finger vpr replica was a second stiff node and is now 8 fingers at 1/24 of a unit. The driver's slicer and inverters sit at their trip point when the input is balanced, so the slicer has 0.1 uA of hysteresis (about 3 mV at sgl). A full-strength hysteresis converged at ss but latched the slicer. With these and the equalised pairs, tt and ff converge. At ss the limiter with the driver still fails: with the cross pair switched off it converges at once, so at -20 C the cross pair nearly cancels the output conductance at DC and the DC gain to the slicer is too high for Newton. This is open and listed. ngspice's optran with a 3 ms transient produced NaN and is not used.
+
+Mirror error from drain-induced barrier lowering
+   One vbp unit delivered 1.38 uA and the tails 12 to 18 % more than their ratio, because the reference diode sat at 0.27 V while the mirrored drains sat at 0.41 to 0.74 V, and these NMOS change their current by about 10 % per 0.1 V even at l=4u. The reference now sits under a wide diode that puts its drain near the tail level, and the vbp leg has a cascode gated from the reference. A unit sink at 0.41 V now carries 1.04 uA.
+
+Output level after the mirrors were corrected
+   With accurate mirrors and four bleed units the loads carried more current, vcm fell to about 0.42 V at ss and the tails were crushed. Six bleed units in the cell and 2.5 in the driver restore a drop of about 0.45 V.
+
+Reference loop with two stable states
+   A cascode gated from vcm gave the reference loop a second state at ss (vbn 0.52 V, vcm 0.29 V in a transient operating point). The cascode is gated from the diode on iref instead.
+
+Time step failure at ss
+   At ss the discriminator, deviation and extractor transients stop between 54 and 65 us with a time step too small at node iref. iref is the node of the reference loop that now holds the reference drain near the tail level. The cause is not found yet. The loop's stability has not been simulated.

@@ -12,4 +12,118 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Severity
      - Fix, and its state
      - Test or run
-REVIEW_ROWS
+   * - R1
+     - Detector without a tail and with its top devices driven fully on: the quad current grows with the tank swing, pdp leaves the buffer's range and the demodulation constant and linearity fail.
+     - high
+     - Fixed. The top devices' gates swing between vdd and vsw from a 1:10 replica, so the device that is on is a saturated 10 uA source. The replica sinks are cascoded because vsw follows vdd. Private runs: 9.9 to 10.2 uA for tank swings of 0.07 to 0.38 V peak at tt.
+     - discriminator (pdp printed at each carrier), deviation, supply (detector current)
+   * - R2
+     - Output conductance at ff costs 1.5 to 2.7 dB per cell, giving 55 to 58.5 dB against 60 dB.
+     - high
+     - Held, with a change. The kit's NMOS drain conductance in weak inversion is about I/1 V and hardly falls with length, so long devices alone were not enough. A cross-coupled pair on a 0.75 uA tail cancels part of it. limiter_ac at ff gives 61.4 dB.
+     - limiter_ac at every corner, with per-cell gain
+   * - R3
+     - A single pseudo-resistor rectifies the limited swing and pumps the stored level up by about 0.4 V, putting pair B in triode.
+     - high
+     - Fixed with a change. The balanced element alone still pumped about 200 mV (follower body effect). A 1 Mohm rhigh and 2 pF low-pass in front of it leaves 3 mV of shift at tt. Clamp devices were added so that Newton can solve the element.
+     - extractor (shift_mv, margin_mv) at every corner
+   * - R4
+     - The extractor corner depends exponentially on the DC level at its terminals, so mirror error or the previous cell's offset takes lim_flow past 20 kHz, and CI sees only the nominal part.
+     - high
+     - Fixed as planned: element gate referred to its own node, vcm from a replica half cell, and the project's own row lim_flow_mismatch over 20 samples at each corner.
+     - limiter_ac with 20 mismatch samples at tt, ss and ff
+   * - R5
+     - The planted fault uncrossed_cancel_pair in the drawn gain cell would not reach the extracted netlist.
+     - high
+     - Accepted. The fault is to go into the driver's input cell, which stays schematic. The driver's pair B drains are written on two lines so the patch swaps them. Not built yet and on the pending list.
+     - signoff faults (pending)
+   * - R6
+     - Small pair A devices give each cell an output offset of about 56 mV, which compresses the next pair A's gain at two sigma.
+     - medium
+     - Held. Pair A is w=20u l=1u with neutralising capacitors of its Cgd. The feedforward cancellation also needs pair B's transconductance equal to pair A's, which the first circuit missed (case C4).
+     - duty with 20 mismatch samples at each corner
+   * - R7
+     - The buffer's input range at ss and +10 kHz was not measured.
+     - medium
+     - Range held: the PMOS-input OTA keeps its tail saturated at 0.5 V input at ss. The following error misses the project's 5 mV row with the specification's five-transistor OTA into the rated 1 Mohm (case C5).
+     - deviation (buffer_error_mv, span_mv) at every corner
+   * - R8
+     - The supply table undercounted replicas, the driver's input cell and the Cq charge.
+     - medium
+     - Fixed. The supply bench measures each block through its own ammeter. The total is under the 100 uA goal at tt.
+     - supply at tt
+   * - R9
+     - At the plan's rates fsk2 alone would take 33 minutes of CI.
+     - medium
+     - Measured in the CI run, see the bench CPU times. The whole chain runs about 0.5 s of CPU for each microsecond of transient, so fsk2 is the longest run.
+     - doc/bench_times.rst
+   * - R10
+     - The model's tank detunes at 25 steps a period, and a 10,000-bit passband record is too long.
+     - medium
+     - Not built yet. Every tank transient in the benches uses a 22 ns maximum step, a hundredth of the carrier period. The model and its steady-carrier test are on the pending list.
+     - model (pending)
+   * - R11
+     - At ss the 0.53 V output level must hold the next pair's VGS and tail with about 30 mV to spare.
+     - medium
+     - Held with a change. The load drop is now about 0.45 V (six bleed units), which leaves the tails at 0.48 V at tt. At ss the whole chain's operating point does not converge yet, so ss headroom is not shown (case C2).
+     - limiter_ac per-cell tail voltage at every corner
+   * - R12
+     - The extractor capacitors start at 0 V and need about 0.8 ms to reach their level at power-up.
+     - low
+     - Not built yet. The clamps in the element now charge the capacitors to within one threshold at once. The powerup bench is on the pending list.
+     - powerup (pending)
+   * - R13
+     - The specification asks for an own script measuring LU.b and the wide-metal spacing.
+     - decision
+     - Kept as planned: the layout is not drawn yet, and the kit's DRC deck run by signoff will measure both rules on it.
+     - signoff drc on the drawn limiter (pending)
+   * - S1
+     - The extractor bench ended at 60 us, before the pseudo-resistor's upward drift under a strong carrier showed (about 0.25 V after 1 ms).
+     - high
+     - Fixed. The element's drift was reproduced and cut by the low-pass in front of it (R3). A private 1.5 ms run of the limiter and driver at 100 mV peak held every stored level within 5 mV. The committed bench runs 120 us from levels set by .ic, which is shorter than the settling, so the long run is recorded here and not repeated in CI.
+     - extractor, and the private 1.5 ms run
+   * - S2
+     - The pseudo-resistance varies as exp((|Vtp| - Vtn)/nUT), which ss and ff hide and skewed corners show.
+     - medium
+     - Fixed in part. vpr now comes from a replica that equates the follower's VGS with a matching PMOS's VSG at an iref-derived current. Private runs at sf and fs gave flow_khz of 5.7 and 4.6 kHz. The replica's follower sits at another body bias than the element's, so the resistance still moves from 11 Mohm at ss to 3.9 Mohm at ff (case C3).
+     - limiter_ac, private runs at sf and fs
+   * - S3
+     - The sensitivity model filters the limiter's own noise to the 15 kHz IF band, which makes the recorded sensitivity far too good.
+     - high
+     - Not built yet. The rule is written into the pending row of the sensitivity record: only the signal and the source noise pass the 15 kHz filter, and the limiter's noise is added after it over the whole limiter bandwidth.
+     - sensitivity (pending)
+   * - C1
+     - The element's rhigh low-pass loads every cell output by about 1.3 uS at ff, which cost about 2 dB of limiter gain.
+     - high
+     - Open. The gain was restored with a stronger cross pair (61.4 dB at ff). Raising the low-pass resistance and lowering its capacitance in the same ratio would remove the load.
+     - limiter_ac at ff
+   * - C2
+     - The cross pair nearly cancels the output conductance at DC at -20 C, so the whole chain's operating point fails Newton at ss and ngspice falls back to a transient one that leaves the extractors uncharged.
+     - high
+     - Open and listed. tt and ff converge after the pairs were equalised, the element clamped and the slicer given 0.1 uA of hysteresis. A cross pair that acts only at the carrier, or less drain conductance, is needed.
+     - duty, limiter_ac at ss
+   * - C3
+     - The vpr replica's follower runs at another body bias than the element's, so the element's resistance does not track UT (6.5, 11.1 and 3.9 Mohm at tt, ss and ff).
+     - medium
+     - Open. Holding the replica's common node at vcm would give its follower the element's body bias.
+     - lim_flow_mismatch at ff
+   * - C4
+     - Pair A and pair B ran at different inversion levels (116 and 87 uS), so each cell kept a DC gain of about 4 and the static offset was not cancelled.
+     - high
+     - Fixed. Pair B is now w=34u l=2u ng=4, and the DC gain of a cell is -0.05 at tt and +0.06 at ff (private DC sweeps).
+     - duty with its 20 mV static offset
+   * - C5
+     - The specification's five-transistor OTA into the rated 1 Mohm has a loop gain near 20, so dout sits 2 to 26 mV below the filtered detector output and kd loses about 6.5 %.
+     - medium
+     - Out of reach as specified: three recorded attempts (2, 6 and 10 uA tails) all miss 5 mV. A two-stage amplifier meets it but is not the circuit the specification names. The row stays unmet and listed.
+     - deviation
+   * - C6
+     - The slicer's edges are driven by unequal currents, which skews the duty cycle by up to 1.7 points at tt before any offset.
+     - low
+     - Open. The duty row is met at tt and ff with this skew.
+     - duty
+   * - C7
+     - The reference mirror now closes a loop (a follower with a 2 pF dominant pole holds the reference drain near the tail level). At ss every long whole-chain transient stops near 60 us with a time step too small at node iref, and the loop's stability and start-up are not shown.
+     - high
+     - Open and listed. A loop-gain bench of the reference loop at every corner, and a start-up run, must come with it, or the mirror must return to an open design with matched drain voltages.
+     - discriminator, deviation, extractor at ss

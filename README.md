@@ -36,6 +36,7 @@ RESULTS_TABLE
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | IHP SG13G2 kit under $PDK_ROOT | sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, cparasitic |
 | GNU make | build and test entry points |
+| gnuplot | the datasheet plots (`make plots`), outside CI |
 
 ## Layout of the repository
 
@@ -46,8 +47,19 @@ RESULTS_TABLE
 | scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer) and the 2-FSK source generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, with their inputs in tests/cases/ |
-| doc/ | design review table, design notes, bench CPU times |
+| doc/ | design review table, design notes, bench CPU times, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
 
-NOT_BUILT
+Every item below also stands on signoff/pending, with its reason.
+
+| item | reason |
+|---|---|
+| Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
+| sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
+| powerup bench | not built yet. The element's clamps charge the extractor capacitors to within one threshold at power-up |
+| layout of the limiter and its analog configuration | not drawn yet, so the limiter rows are judged on the schematic with estimated wire loads |
+| planted faults uncrossed_cancel_pair, small_quad_cap, straight_cross_in_layout | not built yet |
+| crossings of the corners | only the filter has been run at the crossings |
+| logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
+| own script measuring LU.b and the wide-metal spacing | signoff runs the kit's DRC deck, which measures both rules, on the drawn limiter. The layout script is to draw both rules by construction |
