@@ -30,8 +30,6 @@ signoff: build
 plots:
 	$(SIGNOFF) sim signoff/fmfskifstrip.toml waveform --corner tt
 	gnuplot -e "data='build/signoff/fmfskifstrip.sim.waveform/spec/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'" scripts/plot_waveform.gp
-	tclsh scripts/discriminator_data.tcl build/signoff/fmfskifstrip/spec/discriminator > build/discriminator.dat
-	gnuplot -e "data='build/discriminator.dat'; out='doc/plots/discriminator.png'" scripts/plot_discriminator.gp
 
 clean:
 	rm -rf build

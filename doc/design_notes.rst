@@ -63,5 +63,5 @@ Output level after the mirrors were corrected
 Reference loop with two stable states
    A cascode gated from vcm gave the reference loop a second state at ss (vbn 0.52 V, vcm 0.29 V in a transient operating point). The cascode is gated from the diode on iref instead.
 
-Time step failure at ss
-   At ss the discriminator, deviation and extractor transients stop between 54 and 65 us with a time step too small at node iref. iref is the node of the reference loop that now holds the reference drain near the tail level. The cause is not found yet. The loop's stability has not been simulated.
+Time step failure at node iref
+   The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.
