@@ -16,13 +16,38 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level schematic simulation (ngspice, kit models, estimated wire loads) in the `signoff run` of `.ci/run` on a clean clone, in the models configuration (commit edc1265; the run of commit e166faa gave the same figures). None comes from the model or from an extracted layout, since neither exists yet. The verdict of that run is SIGNOFF OPEN: the rows marked open are on the pending list with their reasons.
+
+| Row | Limit | tt | Worst (corner) | State |
+|---|---|---|---|---|
+| lim_gain, limiter gain at 455 kHz | at least 60 dB | 68.4 dB | 61.4 dB (ff) | met on the schematic |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.40 MHz | 1.58 MHz (ss) | open: at ss the operating point falls back to a transient one |
+| lim_flow, lower -3 dB corner | at most 20 kHz | 6.7 kHz | 11.1 kHz (ff) | met on the schematic |
+| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 46.9 to 50.8 % (19 of 20 samples) | 41.9 % (ff sample 9), no figure in 25 of 60 samples | open |
+| demod_kd, demodulation constant | at least 10 mV/kHz | 12.85 mV/kHz | 11.49 mV/kHz (ff), no figure at ss | open at ss |
+| demod_linearity, over +-6 kHz | at most 5 % | 1.38 % | 1.43 % (ff), no figure at ss | open at ss |
+| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.9 uA | tt only | met on the schematic |
+| fsk2_tt, 2-FSK record at tt | 0 bit errors | no figure (stops at 2.64 ms) | tt only | open |
+| buffer_pm, buffer phase margin | at least 60 deg | 93.8 deg | 93.4 deg (ss) | met on the schematic |
+| fsk4_sep, model | at least 25 mV | | | open: model not built |
+| model_kd_error, model against transistors | at most 10 % | | | open: model not built |
+| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.0 nV/rtHz | 34.6 nV/rtHz (ff) | met on the schematic |
+| sensitivity (stretch) | at most 15 uV rms | | | not built |
+| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | up to 19.95 kHz, one sample 411 kHz | 411 kHz (tt sample 7) | open |
+| buffer_following (own), dout against the filtered pdp | at most 5 mV | 21.3 mV | 21.3 mV (tt, ff), no figure at ss | open, out of reach with the five-transistor OTA |
+| extractor_shift (own), strong carrier | at most 30 mV | 3.4 mV | 3.4 mV (ff), no figure at ss | open at ss |
+| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 110.8 mV | 31.4 mV (ff), no figure at ss | open at ss |
+
+Block currents at tt with a 1 mV carrier (supply bench): limiter 52.3 uA, driver 14.1 uA, bias with iref 8.8 uA, detector 8.5 uA, filter 2.0 uA. The limiter's per-cell gain at tt is 22.6, 23.0 and 22.7 dB with tail nodes at 0.48, 0.47 and 0.48 V. At tt the detector's centre level is 0.262 V and dout spans 0.137 to 0.361 V over +-10 kHz.
+
+Most open rows share two causes, both described in doc/design_notes.rst: at ss the whole chain's operating point does not converge, and long transients stop with a time step too small at node iref in the reference loop of fmfsk_bias. doc/plots/chain_waveform_tt.png shows the chain at tt (waveform bench).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | generates the 2-FSK source card, then runs the typical-corner demonstration (the discriminator curve and the 2-FSK record at tt) and prints their table |
+| `make plots` | runs the waveform bench at tt and redraws doc/plots/chain_waveform_tt.png |
 | `make test` | the measurement tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`. Its last line counts the own tests and the sign-off configurations whose verdict is SIGNOFF PASS or SIGNOFF OPEN.
