@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO := build/signoff/.sim.discriminator+fsk2
+DEMO := build/signoff/fmfskifstrip.sim.discriminator+fsk2
 
 .PHONY: all build demo test unit signoff plots clean
 
