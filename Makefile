@@ -1,8 +1,12 @@
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/fmfsk_limiter.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/fmfskifstrip.sim.discriminator+fsk2
 
-.PHONY: all build demo test unit signoff plots clean
+.PHONY: all build layout demo test unit signoff plots crossings extractor-settling clean
 
 all: build demo
 
@@ -11,7 +15,17 @@ build: benches/fsk2_source.inc
 benches/fsk2_source.inc: scripts/fsk2.tcl
 	tclsh scripts/fsk2.tcl source > $@
 
-demo: build
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/fmfsk_limiter.tcl layout/resistor_layers.py \
+  cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_res.sp
+	@mkdir -p build
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fmfsk_limiter.tcl \
+	  > build/magic.log 2>&1 < /dev/null || { tail -20 build/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+demo: build layout
 	$(SIGNOFF) sim signoff/fmfskifstrip.toml discriminator fsk2 --corner tt
 	@cat $(DEMO)/spec/table.md
 
@@ -20,16 +34,27 @@ test: build unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: build
+signoff: build layout
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
 	done
 
-plots:
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/plots/fmfsk_limiter_layout.png
 	$(SIGNOFF) sim signoff/fmfskifstrip.toml waveform --corner tt
 	gnuplot -e "data='build/signoff/fmfskifstrip.sim.waveform/spec/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'" scripts/plot_waveform.gp
+
+CROSSINGS := signoff/crossings/crossings.toml
+
+# outside CI, recorded in doc/corner_runs.rst
+crossings: build layout
+	$(SIGNOFF) sim -j 4 --samples 0 $(CROSSINGS) limiter_ac duty buffer_loop discriminator --corner ss_hot,ff_low,tt_wcs,tt_bcs
+	$(SIGNOFF) sim -j 2 --samples 0 $(CROSSINGS) limiter_ac --corner sf,fs --out build/signoff/skewed
+
+extractor-settling: build layout
+	$(SIGNOFF) sim -j 3 signoff/fmfskifstrip.toml extractor_long --corner tt,ss,ff
 
 clean:
 	rm -rf build

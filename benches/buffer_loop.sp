@@ -1,6 +1,7 @@
 buffer loop gain and filter corner with the rated load
 vdd vdd 0 {vdd}
 iref vdd iref 2u
+ciref iref 0 2p
 xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
 
 * detector at its centre level behind its own 60 kohm load

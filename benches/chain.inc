@@ -1,11 +1,12 @@
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 2u
+ciref iref 0 2p
 
 xtop vdd 0 iref inp inn tkp tkn vtk dout fmfsk_top
 .include board.inc
 
 * extractor levels near the cell output level, so the operating point converges
-.nodeset v(xtop.xlim.x1.extp)={vdd-0.47} v(xtop.xlim.x1.extn)={vdd-0.47} v(xtop.xlim.x2.extp)={vdd-0.47} v(xtop.xlim.x2.extn)={vdd-0.47}
-.nodeset v(xtop.xlim.x3.extp)={vdd-0.47} v(xtop.xlim.x3.extn)={vdd-0.47} v(xtop.xdrv.gbp)={vdd-0.47} v(xtop.xdrv.gbn)={vdd-0.47}
+.nodeset v(xtop.xlim.x1.extp)=0.7 v(xtop.xlim.x1.extn)=0.7 v(xtop.xlim.x2.extp)=0.7 v(xtop.xlim.x2.extn)=0.7
+.nodeset v(xtop.xlim.x3.extp)=0.7 v(xtop.xlim.x3.extn)=0.7 v(xtop.xdrv.gbp)=0.7 v(xtop.xdrv.gbn)=0.7
 .nodeset v(xtop.xdrv.sgla)={vdd} v(xtop.xdrv.sglb)=0 v(xtop.xdrv.sglbb)={vdd} v(xtop.lop)={vdd} v(xtop.lon)=0 v(xtop.gp)={vdd}

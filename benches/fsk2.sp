@@ -7,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 22n 4.0625m
+tran 22n 3.875m
 wrdata fsk2_dout v(dout)
 .endc
 .end

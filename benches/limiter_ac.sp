@@ -1,8 +1,10 @@
 limiter small-signal gain and band edges
 vdd vdd 0 {vdd}
 iref vdd iref 2u
+ciref iref 0 2p
 xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
-xlim vdd 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
+vlim vdd vddlim 0
+xlim vddlim 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
 xwlimp limp 0 cparasitic c=8f
 xwlimn limn 0 cparasitic c=8f
 
@@ -14,19 +16,56 @@ rsp sp inp 750
 rsn sn inn 750
 
 * the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
-* have no preferred state, so newton needs a start
-.nodeset v(xlim.x1.extp)={vdd-0.47} v(xlim.x1.extn)={vdd-0.47} v(xlim.x2.extp)={vdd-0.47} v(xlim.x2.extn)={vdd-0.47}
-.nodeset v(xlim.x3.extp)={vdd-0.47} v(xlim.x3.extn)={vdd-0.47} v(xdrv.gbp)={vdd-0.47} v(xdrv.gbn)={vdd-0.47}
-.nodeset v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
+* have no preferred state, so newton needs a start. The cell output level stays
+* near 0.7 V at every corner, and a start from vdd - 0.56 V failed at ss.
+.nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
+.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7 v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
+.nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
 .control
 op
+let limiter_ua = 1e6 * i(vlim)
+echo "limiter_ua = $&limiter_ua"
+
+* levels of each cell
 let cell1_tail_v = v(xlim.x1.taila)
-let cell2_tail_v = v(xlim.x2.taila)
-let cell3_tail_v = v(xlim.x3.taila)
+let cell1_sum_v = (v(xlim.x1.sump) + v(xlim.x1.sumn)) / 2
+let cell1_out_v = (v(xlim.o1p) + v(xlim.o1n)) / 2
+let cell1_vds_a_v = cell1_sum_v - cell1_tail_v
+let cell1_vds_c_v = cell1_out_v - cell1_sum_v
+let cell1_vds_b_v = cell1_sum_v - v(xlim.x1.tailb)
 echo "cell1_tail_v = $&cell1_tail_v"
+echo "cell1_sum_v = $&cell1_sum_v"
+echo "cell1_out_v = $&cell1_out_v"
+echo "cell1_vds_a_v = $&cell1_vds_a_v"
+echo "cell1_vds_c_v = $&cell1_vds_c_v"
+echo "cell1_vds_b_v = $&cell1_vds_b_v"
+
+let cell2_tail_v = v(xlim.x2.taila)
+let cell2_sum_v = (v(xlim.x2.sump) + v(xlim.x2.sumn)) / 2
+let cell2_out_v = (v(xlim.o2p) + v(xlim.o2n)) / 2
+let cell2_vds_a_v = cell2_sum_v - cell2_tail_v
+let cell2_vds_c_v = cell2_out_v - cell2_sum_v
+let cell2_vds_b_v = cell2_sum_v - v(xlim.x2.tailb)
 echo "cell2_tail_v = $&cell2_tail_v"
+echo "cell2_sum_v = $&cell2_sum_v"
+echo "cell2_out_v = $&cell2_out_v"
+echo "cell2_vds_a_v = $&cell2_vds_a_v"
+echo "cell2_vds_c_v = $&cell2_vds_c_v"
+echo "cell2_vds_b_v = $&cell2_vds_b_v"
+
+let cell3_tail_v = v(xlim.x3.taila)
+let cell3_sum_v = (v(xlim.x3.sump) + v(xlim.x3.sumn)) / 2
+let cell3_out_v = (v(limp) + v(limn)) / 2
+let cell3_vds_a_v = cell3_sum_v - cell3_tail_v
+let cell3_vds_c_v = cell3_out_v - cell3_sum_v
+let cell3_vds_b_v = cell3_sum_v - v(xlim.x3.tailb)
 echo "cell3_tail_v = $&cell3_tail_v"
+echo "cell3_sum_v = $&cell3_sum_v"
+echo "cell3_out_v = $&cell3_out_v"
+echo "cell3_vds_a_v = $&cell3_vds_a_v"
+echo "cell3_vds_c_v = $&cell3_vds_c_v"
+echo "cell3_vds_b_v = $&cell3_vds_b_v"
 
 ac dec 50 100 100meg
 let pin = v(inp) - v(inn)

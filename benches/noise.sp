@@ -1,6 +1,7 @@
 limiter input noise at 455 kHz
 vdd vdd 0 {vdd}
 iref vdd iref 2u
+ciref iref 0 2p
 xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
 xlim vdd 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
 xdrv vdd 0 limp limn lop lon gp gn vbn vbp vpr vsw fmfsk_driver
@@ -16,10 +17,11 @@ rsn sn inn 750 noisy=0
 .options sparse
 
 * the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
-* have no preferred state, so newton needs a start
-.nodeset v(xlim.x1.extp)={vdd-0.47} v(xlim.x1.extn)={vdd-0.47} v(xlim.x2.extp)={vdd-0.47} v(xlim.x2.extn)={vdd-0.47}
-.nodeset v(xlim.x3.extp)={vdd-0.47} v(xlim.x3.extn)={vdd-0.47} v(xdrv.gbp)={vdd-0.47} v(xdrv.gbn)={vdd-0.47}
-.nodeset v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
+* have no preferred state, so newton needs a start. The cell output level stays
+* near 0.7 V at every corner, and a start from vdd - 0.56 V failed at ss.
+.nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
+.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7 v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
+.nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
 .control
 ac lin 1 455k 455k

@@ -8,6 +8,7 @@ vidrv vdd vdddrv 0
 videt vdd vdddet 0
 vifilt vdd vddfilt 0
 iref vddbias iref 2u
+ciref iref 0 2p
 
 xbias vddbias 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
 xlim vddlim 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter

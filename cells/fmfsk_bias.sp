@@ -1,37 +1,43 @@
 .subckt fmfsk_bias vdd vss iref vbn vbp vpr vcm vsw vtk
 
 * reference mirrors
-* These nmos gain 12 % of current from 0.27 V to 0.41 V of drain voltage at tt
-* and 18 % at ss. The unit sinks run near the gain cells' tail level, so the
-* reference diode is lifted to about the same level by xmrc and closed through
-* the follower xmfv instead of a plain gate-drain tie.
-xmref refd vbn vss vss sg13_lv_nmos w=4u l=1u ng=2  ; two bias units at 2 uA
-xmrc iref iref refd vss sg13_lv_nmos w=10u l=1u ng=2  ; wide diode, holds refd near 0.43 V at tt
-xmfv vdd iref vbn vss sg13_lv_nmos w=0.5u l=4u  ; long follower, its VGS sets the lift
-xmfs vbn vbn vss vss sg13_lv_nmos w=2u l=1u  ; follower load, one unit
-xcref iref vss cap_cmim w=36.5u l=36.5u  ; 2 pF, dominant pole of the reference loop
-xmbc vbp iref bpd vss sg13_lv_nmos w=5u l=1u  ; cascode, puts xmbp's drain at the same level
-xmbp bpd vbn vss vss sg13_lv_nmos w=2u l=1u  ; one unit, 1 uA into the pmos diode
+* The reference is a plain diode, so its drain sits near 0.27 V while the tails
+* sit at 0.35 to 0.48 V, and these nmos gain about 8 % per 0.1 V of drain voltage.
+* The diode's fingers are widened to put one unit at 1 uA into 0.45 V at tt,
+* and the residual that every unit shares is left to the sizing of the blocks.
+xmref iref iref vss vss sg13_lv_nmos w=4.4u l=1u ng=2  ; two units, fingers 10 % wide for the drain level
+xrvb iref vbn vss rppd w=2u l=2u  ; 290 ohm, the pin and vbn are one net
+xcbn vbn vss cap_cmim w=36.5u l=36.5u  ; 2 pF, keeps the carrier that the tails couple into vbn from the other cells
+xmbc vbp vcn bpd vss sg13_lv_nmos w=6u l=0.5u  ; open cascode, holds xmbp at the tail level
+xmbp bpd vbn vss vss sg13_lv_nmos w=2u l=1u  ; one unit into the pmos diode
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u  ; pmos bias unit
 
-* input level, half gain cell at 1:4
-xrcm vdd vcm vss rppd w=0.5u l=1420u  ; four loads, plus the cross pair's drop
-xmca vcm vcm tca vss sg13_lv_nmos w=5u l=1u  ; quarter of pair a
-xmcb vcm vcm tcb vss sg13_lv_nmos w=8.5u l=2u  ; quarter of pair b
-xmta tca vbn vss vss sg13_lv_nmos w=2u l=1u  ; quarter of one tail
-xmtb tcb vbn vss vss sg13_lv_nmos w=2u l=1u  ; quarter of one tail
-xmbl vcm vbp vdd vdd sg13_lv_pmos w=6u l=2u  ; quarter of one bleed source
-xccm vcm vss cap_cmim w=40u l=40u  ; 2.5 pF, holds vcm under the input common mode
+* cascode gate
+* With a diode stacked on the reference under the pin source, the tt
+* discriminator stopped with a time step too small at iref, so the stack has
+* its own leg. It is fed from vbn through a pmos mirror of its own rather than
+* from vbp, which would close a loop through xmbc.
+xmcn pcg vbn vss vss sg13_lv_nmos w=2u l=1u  ; one unit
+xmcp pcg pcg vdd vdd sg13_lv_pmos w=4u l=2u  ; pmos diode of the leg
+xmcq vcn pcg vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xmcp
+xmc2 vcn vcn vst vss sg13_lv_nmos w=0.5u l=2u  ; upper diode, sets the tail level at xmbc's source
+xmc1 vst vst vss vss sg13_lv_nmos w=2.2u l=1u  ; lower diode, at the reference's density
+
+* input level
+xvcm vdd vss vbn vbp vcm fmfsk_vcm_ref
 
 * pseudo-resistor bias
-* vpr is the diode that carries the follower current at which an nmos follower's
-* VGS equals the VSG of a pmos like the element's at 5 nA, so the element's
-* resistance follows UT and iref rather than |Vtp| - Vtn. The replica is kept to
-* eight fingers at 42 nA, because a 192-finger replica at 1 uA hangs a large
-* well junction on prs, which Newton handles poorly at ss.
+* The follower's body effect sets the element's VSG, so the replica follower
+* must run with its source at the element's gate level. Followers from vcm hold
+* gr there without drawing on vcm, iref still sets the replica's VSG through
+* xmps, and the follower current is mirrored into the vpr diode.
 xmps prs vbp vdd vdd sg13_lv_pmos w=0.5u l=6u  ; 1/24 of a pmos unit, 42 nA
-xmpr vss vpr prs prs sg13_lv_pmos w=4u l=4u ng=8  ; eight fingers of the element's device at 5 nA each
-xmfr vdd prs vpr vss sg13_lv_nmos w=0.3u l=20u  ; same as the element's follower
+xmpr vss gr prs prs sg13_lv_pmos w=4u l=4u ng=8  ; eight fingers of the element's device at 5 nA each
+xmfr fd prs gr vss sg13_lv_nmos w=0.3u l=20u  ; same as the element's follower
+xmlv vdd vcm gr vss sg13_lv_nmos w=6u l=20u ng=20  ; twenty element followers, near the element's density at tt
+xmls gr vbn vss vss sg13_lv_nmos w=2u l=2u  ; half a unit
+xmm1 fd fd vdd vdd sg13_lv_pmos w=2u l=4u  ; copies the follower current
+xmm2 vpr fd vdd vdd sg13_lv_pmos w=2u l=4u  ; matches xmm1
 xmpd2 vpr vpr vss vss sg13_lv_nmos w=0.5u l=4u  ; same as the element's sink
 
 * detector references

@@ -9,7 +9,7 @@ xm2 casc casc stack vss sg13_lv_nmos w=2u l=1u  ; same as xm6, sets its source a
 xm3 stack stack vss vss sg13_lv_nmos w=2u l=1u  ; copy of the vbn bias diode
 
 * switch replica
-xm4 vsw vsw vdd vdd sg13_lv_pmos w=1.8u l=1u  ; 1:10 of the top device, trimmed for its wider fingers
+xm4 vsw vsw vdd vdd sg13_lv_pmos w=1.6u l=1u  ; 1:10 of the top device, trimmed for its wider fingers and the 0.9 uA sink
 xm6 vsw casc sinksw vss sg13_lv_nmos w=2u l=1u  ; cascode
 xm5 sinksw vbn vss vss sg13_lv_nmos w=2u l=1u  ; 1 uA unit sink
 

@@ -1,9 +1,17 @@
 .subckt fmfsk_driver vdd vss inp inn lop lon gp gn vbn vbp vpr vsw
 
+* bias isolation
+* The slicer and the inverters couple the carrier into the gates on vbn and
+* vbp, which the gain cells share. A 40 kHz low-pass in each line keeps it out.
+xrin vbn vbnf vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+xcin vbnf vss cap_cmim w=51.6u l=51.6u  ; 4 pF
+xrip vbp vbpf vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+xcip vbpf vdd cap_cmim w=51.6u l=51.6u  ; 4 pF to vdd, as vbp is referred to it
+
 * input cell, pair a
 xma1 outn inp taila vss sg13_lv_nmos w=8u l=1u ng=2  ; weak inversion at 2 uA, area for offset
 xma2 outp inn taila vss sg13_lv_nmos w=8u l=1u ng=2  ; matches xma1
-xta taila vbn vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, four bias units
+xta taila vbnf vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, four bias units
 
 * offset extractor
 xpr1 inp gbp vdd vss vpr fmfsk_pseudo_res
@@ -16,27 +24,31 @@ xce2 gbn vss cap_cmim w=51.6u l=51.6u  ; matches xce1
 * pair b cancels the input offset that pair a amplifies.
 xmb1 outp gbp tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; pair a's W/L, so its gm matches at every corner
 xmb2 outn gbn tailb vss sg13_lv_nmos w=16u l=2u ng=4  ; matches xmb1
-xtb tailb vbn vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, equal to pair a
+xtb tailb vbnf vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, equal to pair a
 
 * bleed sources and loads
-xpb1 outp vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; 2.5 uA, leaves 1.5 uA in the load
-xpb2 outn vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; matches xpb1
+xpb1 outp vbpf vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; 2.5 uA, leaves 1.5 uA in the load
+xpb2 outn vbpf vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; matches xpb1
 xrl1 vdd outp vss rppd w=0.5u l=550u  ; 280 kohm, 0.42 V at 1.5 uA
 xrl2 vdd outn vss rppd w=0.5u l=550u  ; matches xrl1
 
 * differential to single ended
 xmd1 mir outn taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA per side
 xmd2 sgl outp taild vss sg13_lv_nmos w=2u l=1u  ; matches xmd1
-xtd taild vbn vss vss sg13_lv_nmos w=4u l=1u ng=2  ; 2 uA, two bias units
+xtd taild vbnf vss vss sg13_lv_nmos w=4u l=1u ng=2  ; 2 uA, two bias units
 xpm1 mir mir vdd vdd sg13_lv_pmos w=4u l=2u  ; mirror at the bias unit
 xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1
 
 * slicer
-* A copy of the mirror device against one bias unit trips at the mirror level,
-* which is where the single-ended output rests when balanced. A plain inverter
-* trips 0.15 V lower and skews the duty cycle by 2 % at small signal.
-xsp slice sgl vdd vdd sg13_lv_pmos w=4u l=2u  ; same as xpm1, trips at the mirror level
-xsn slice vbn vss vss sg13_lv_nmos w=2u l=1u  ; 1 uA unit sink
+* A copy of the mirror device trips at the mirror level, which is where sgl
+* rests when balanced. Left free it pulls slice up with many times the unit
+* current while the sink pulls down with one unit, and the slow fall skewed the
+* duty cycle. xsl caps the pull-up near twice the sink's current at mid-rail,
+* so both edges move slice with about 1.1 uA. xsl drops about UT ln 2 at the
+* trip point, which moves the trip by a few mV at sgl.
+xsl hs vbpf vdd vdd sg13_lv_pmos w=8.8u l=2u ng=2  ; 2.2 units, the sink gains 10 % at mid-rail
+xsp slice sgl hs hs sg13_lv_pmos w=4u l=2u  ; same as xpm1, trips at the mirror level
+xsn slice vbnf vss vss sg13_lv_nmos w=2u l=1u  ; one unit sink
 
 * slicer hysteresis
 * A balanced input leaves the slicer and the first inverters at their trip
@@ -44,7 +56,7 @@ xsn slice vbn vss vss sg13_lv_nmos w=2u l=1u  ; 1 uA unit sink
 * operating point does not converge. A 0.1 uA feedback gives about 3 mV of
 * hysteresis at sgl, which both edges see alike.
 xsh1 slice sgla hyst vdd sg13_lv_pmos w=0.5u l=0.13u  ; switch, on while slice is high
-xsh2 hyst vbp vdd vdd sg13_lv_pmos w=0.4u l=2u  ; a tenth of a bias unit
+xsh2 hyst vbpf vdd vdd sg13_lv_pmos w=0.4u l=2u  ; a tenth of a bias unit
 
 * restoring inverters
 xi1n sgla slice vss vss sg13_lv_nmos w=0.5u l=0.5u  ; long, limits crowbar on the slow fall

@@ -7,13 +7,52 @@ Gain cell
 ---------
 
 Low cell gain from NMOS output conductance
-   The plan assumed a drain resistance of 2 Mohm or more at each output. The kit's NMOS in weak inversion shows a drain conductance of about I/1 V that hardly falls with length (pair A at L 1 um gave 5.5 uS, pair B at L 8 um gave 2.2 uS at 4.5 uA, tt). Against the 7.3 uS load the cell gave 17.4 dB, about 52 dB for three cells. A cross-coupled NMOS pair (xm9, xm10) now takes back part of it at each output. On a 0.5 uA tail it took back about 6.9 uS and brought the cell to 21.3 dB at tt and 19.5 dB at ff. After the pairs were equalised (see Integration) its tail was raised to 0.75 uA, and the cell gives 22.6 to 23.0 dB at tt. The net output conductance stayed positive at every corner run.
+   The plan assumed a drain resistance of 2 Mohm or more at each output. The kit's NMOS in weak inversion shows a drain conductance of about I/1 V that hardly falls with length (pair A at L 1 um gave 5.5 uS, pair B at L 8 um gave 2.2 uS at 4.5 uA, tt), and the first cell held about 17.4 dB at tt. A cross-coupled NMOS pair on the outputs took part of it back, but that positive feedback also acts at DC and made the operating point fail at ss. The cross pair is gone. An NMOS cascode on each side (xmc1, xmc2) now sits above the summing node of pair A and crossed pair B, and the bleed sources feed the summing nodes, so the drains of both pairs and of the bleed sources are hidden from the output. The neutralising capacitors went with it, because pair A's drain now sits on the cascode's source.
+
+Room for the cascode at ff
+   The output level sets the next cell's input level, so pair A's gate-source voltage is all the room that pair A's drain and the cascode share. With pair A at w=20u l=1u that room was about 0.2 V at ff and 70 C, the cascode was left with 40 to 70 mV, and the limiter gave 55.7 dB at ff. The halo implant raises the threshold of short devices (at 4 uA and W/L 20, VGS is 0.197 V at l=1u and 0.220 V at l=0.5u, ff), so pair A is now w=20u l=0.5u. At ff the split is 0.12 V for pair A and 0.08 to 0.10 V for the cascode.
+
+Cascode-gate diode in moderate inversion
+   The cascode gate is a diode on the cell's own tail fed by one PMOS unit. At 1 uA the diode cannot reach weak inversion at any practical size, so its VGS exceeds the weak-inversion estimate of UT ln(Jdiode/Jcascode). A diode of w=0.5u l=3u put the summing node 0.157 V above the tail at tt and starved the cascode. The diode is now w=0.5u l=1.4u, which holds pair A's drain-source voltage at 0.115 to 0.124 V at every corner.
+
+Pair B in triode and the DC cancellation
+   Pair B shares the summing node with pair A, so its drain-source voltage is pair A's plus the difference of their gate-source voltages. A long pair B (l=1u or 2u) has a lower threshold than the short pair A and went into triode (Vds 57 mV at tt). Narrowing it to raise its VGS made its gm per current fall, and a cell kept a DC gain of 2.6 (w=20u l=2u), which would pass a 20 mV input offset to the third cell as 135 mV. Pair B is now w=16u l=0.25u, deeper in weak inversion than pair A, so its gm matches (cell DC gain about 0.3 to 0.5 over the corners) and its shorter channel puts its VGS about 35 mV above pair A's. The 100 mV carrier then leaves pair B 2 mV of margin at ff (extractor bench). The price is area. Pair B's 4 um2 per device gives about 2 mV of threshold mismatch, each cell's own output offset reaches some 60 mV (one sigma) at ss, and the next pair A loses gain to it. Over 20 mismatch samples the limiter gain ranged from 46 to 70 dB at tt, 40 to 74 dB at ss and 41 to 64 dB at ff. At ff a cell output offset near 50 mV leaves the low side's cascode with about 50 mV. Doubling pair B's width made the ff spread worse (29 to 65 dB), so pair B's threshold mismatch is not the only cause, and the offset budget and the cascode room must be revisited together.
+
+Gain at ff with a resistive load alone
+   The cell gain is about gm/Id times the load drop, and at ff (gm/Id near 23, rppd 10 % low) a 0.56 V drop gives at most 21.3 dB before any loss. One PMOS unit on each output (xmo1, xmo2) now carries a quarter of pair A's current past the load, so the load is 206 kohm at a 0.6 V drop. The limiter gives 63.7 dB at ff and 61.1 dB at ff with 1.14 V, where the cascode keeps 70 to 83 mV. The project's 64 dB target is not met at those two points.
+
+End capacitance of the pseudo-resistor low-pass
+   Raising the rhigh in front of each element from 1 Mohm to 4 Mohm cut its conductance on the cell output from 1.35 uS to 0.34 uS at ff, but the model puts half of the resistor's area on each end, about 64 fF on the cell output, and fhigh fell to 2.7 MHz at ss. The low-pass is now 2 Mohm and 1 pF (32 fF, 0.67 uS), and fhigh is 3.09 MHz at ss.
+
+Input level replica and the shared mirror error
+   The input level vcm comes from fmfsk_vcm_ref, a half cell at 1:4 with the same cascode, diode, summing node, bleed and load. The diode's unit of PMOS current flows into the tail, so the cell's load current is 8.5 NMOS units less 5.5 PMOS units and no 1:4 copy built from whole units has the same mix. The replica's mix (3 and 2 units into three loads) follows the cell's within about 6 % of its sensitivity, and at the three corners the three cell output levels sit within 10 to 18 mV of each other. A cell's common-mode gain is about -1 (the tails' drain conductance into the loads), so an input level error alternates in sign from cell to cell rather than dying out.
+
+Gain under mismatch
+   Over the 20 fixed-seed mismatch samples of limiter_ac, 8 samples at tt, 6 at ss and 1 at ff reach 60 dB. The worst are 32.3 dB at tt, 22.8 dB at ff and a transient fallback at ss (7 of 20 samples fall back there), and fhigh falls to 0.53 MHz. The differential offset that was blamed first is only one of three causes. They were separated with private copies of limiter_ac that switch off the mismatch of the tails (mm_ok=0 on xm5, xm6, xmta and xmtb) or tie vbn and vbp to ground through 1 uF. The table gives the samples at 60 dB or more and the worst gain.
+
+   ==========================  ==============  ==============  ==============
+   Case                        tt              ss              ff
+   ==========================  ==============  ==============  ==============
+   As drawn                    8, 32.3 dB      6, fallback     1, 22.8 dB
+   Bias lines grounded         12, 33.3 dB     9, fallback     2, 30.9 dB
+   Tails matched               12, 49.0 dB     12, fallback    7, 25.6 dB
+   Both                        18, 55.8 dB     16, 48.7 dB     14, 56.6 dB
+   ==========================  ==============  ==============  ==============
+
+   The first cause is the output level. A cell's common-mode gain is -1.0 at ff, -1.2 at tt and -1.4 at ss (a 10 mV step on vcm, nominal), because the tails' drain conductance drives the loads. The cascode's room in cell k is therefore its own level error less twice the level error of cell k-1, and the tail mismatch (about 2 % of 9 uA in each 2u/1u unit stack) spreads the cell output levels from 0.58 to 0.82 V at ff. The cascode then keeps between 7 and 280 mV, and at ss a level error that grows by 1.4 per cell crushes the third cell. The tails cannot grow in area at the same current, because a 4u/2u finger carries 1.5 to 2.3 times the 2u/1u unit across the corners, and a limiter built with them lost its levels at tt and ss.
+
+   The second cause is the carrier on vbn and vbp. The driver couples its signal into both lines, and a cell with a DC input offset turns the ripple of its tail currents into a differential signal, which closes a loop around the limiter. With both lines grounded, fhigh stays above 3 MHz in every sample whose operating point converges. The third cause is the differential offset of pairs A and B against the 80 to 95 mV that the cascode has at ff.
+
+   No size change within the present device list improved the spread. A cascode-gate diode that sets pair A's drain to about 3 UT, with pair B at w=32u l=0.13u to keep its own headroom, gave 6, 4 and 2 samples at 60 dB at tt, ss and ff. Tail A at eight units with a quarter-unit diode feed, which matches the vbn ripple of pairs A and B, gave 2 of 20 at ff. A pair B of w=32u l=0.25u raised the count at ss from 6 to 11 and at tt from 8 to 10, but it takes about 22 mV from pair B's drain headroom at ff, where the extractor margin is 4.6 mV, and it left ff at 1 of 20. The same area at l=0.18u kept the headroom and gave no gain. The limiter needs a level control of its own (common-mode feedback on each cell's output or on the bleed sources) and decoupling of vbn and vbp against the driver, so the sizes are left as drawn.
+
+Carrier on the shared bias lines
+   In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
 
 Mirror ratio of wide single-finger devices
    A tail drawn as w=16u with one finger carried 12.5 uA where eight 2 um units gave 8 uA (narrow-width effect in the unit). Every mirror device now uses finger widths equal to its bias unit.
 
 Extractor level pumping under a limited carrier
-   The balanced element of two back-to-back PMOS with a follower-driven gate was driven with 0.28 V per-side square-ish edges into 4 pF (private deck elem1.sp). The stored level rose 71 mV in 60 us and about 200 mV in 0.5 ms, ending near the top of the swing. The follower's body effect raises the gate-to-common-node voltage when the common node is high, so the pair conducts more on the high half cycle, and because the element's current saturates any such imbalance moves the level until it is nearly at the top of the swing. Four stacked sections (+127 mV), capacitive coupling of the common node (+147 to +182 mV) and removing the common node's wire load (+200 mV) were not enough. A 1 Mohm rhigh and 2 pF cap_cmim low-pass in front of the pair leaves about 50 mV of carrier at the element, which keeps the pair near its linear range. The same test then gave +2.9 mV, and the whole limiter and driver at 100 mV peak held every stored level within 5 mV of its input mean over 1.5 ms (private run ex_long_strong.sp). rhigh is used because a 1 Mohm rppd loaded the cell outputs enough to drop fhigh to 3.15 MHz.
+   The balanced element of two back-to-back PMOS with a follower-driven gate was driven with 0.28 V per-side square-ish edges into 4 pF (private deck elem1.sp). The stored level rose 71 mV in 60 us and about 200 mV in 0.5 ms, ending near the top of the swing. The follower's body effect raises the gate-to-common-node voltage when the common node is high, so the pair conducts more on the high half cycle, and because the element's current saturates any such imbalance moves the level until it is nearly at the top of the swing. Four stacked sections (+127 mV), capacitive coupling of the common node (+147 to +182 mV) and removing the common node's wire load (+200 mV) were not enough. A 1 Mohm rhigh and 2 pF cap_cmim low-pass in front of the pair leaves about 50 mV of carrier at the element, which keeps the pair near its linear range. The same test then gave +2.9 mV, and the whole limiter and driver at 100 mV peak held every stored level within 5 mV of its input mean over 1.5 ms (private run ex_long_strong.sp). rhigh is used because a 1 Mohm rppd loaded the cell outputs enough to drop fhigh to 3.15 MHz. The low-pass is now 2 Mohm and 1 pF (see the end capacitance above).
 
 Pseudo-resistor bias replica
    A replica PMOS drawn as one 96 um finger gave 1.1 Mohm instead of the intended 8 Mohm, because finger width sets the subthreshold current density. The replica is now 192 fingers of the element's own 0.5 um device.
@@ -49,10 +88,10 @@ Integration
 -----------
 
 DC gain left by the feedforward cancellation
-   At DC each gain cell's gain is the difference of the two pairs' transconductances times its output resistance. With pair A at gm 116 uS and pair B (w=40u l=8u) at 87 uS, the pairs ran at different inversion levels and a cell kept a DC gain of about 4. 20 mV of static offset at the pins gave 110 mV at the limiter output (whole chain with a linear stand-in for the pseudo-resistor, diagnostic deck op_lin.sp). Pair B is now w=34u l=2u ng=4, whose gm per W/L at l=2u is about 2 % above pair A's, so its width is trimmed to match. The DC gain of a cell is -0.05 at tt and +0.06 at ff, and of the driver's input cell -0.14 and -0.10 (private DC sweeps, dcx_tt.sp and dcx_ff.sp). The loads were lengthened to 171 kohm and the bleed sources raised to six units to keep the gain and the tail headroom.
+   At DC each gain cell's gain is the difference of the two pairs' transconductances times its output resistance. With pair A at gm 116 uS and pair B (w=40u l=8u) at 87 uS, the pairs ran at different inversion levels and a cell kept a DC gain of about 4. 20 mV of static offset at the pins gave 110 mV at the limiter output (whole chain with a linear stand-in for the pseudo-resistor, diagnostic deck op_lin.sp). Pair B is now w=34u l=2u ng=4, whose gm per W/L at l=2u is about 2 % above pair A's, so its width is trimmed to match. The DC gain of a cell is -0.05 at tt and +0.06 at ff, and of the driver's input cell -0.14 and -0.10 (private DC sweeps, dcx_tt.sp and dcx_ff.sp). The loads were lengthened to 171 kohm and the bleed sources raised to six units to keep the gain and the tail headroom. The cascoded cell has its own pair B sizing (see Gain cell).
 
 Whole-chain operating point
-   The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Beyond about 0.1 V the balanced pair saturates at a few nA, so the extractor node has almost no DC conductance (a diagnostic 100 Mohm in parallel converged). Four clamp PMOS in each element now hold its nodes within one threshold of each other and stay off at the 50 mV left after the low-pass. The 192-finger vpr replica was a second stiff node and is now 8 fingers at 1/24 of a unit. The driver's slicer and inverters sit at their trip point when the input is balanced, so the slicer has 0.1 uA of hysteresis (about 3 mV at sgl). A full-strength hysteresis converged at ss but latched the slicer. With these and the equalised pairs, tt and ff converge. At ss the limiter with the driver still fails: with the cross pair switched off it converges at once, so at -20 C the cross pair nearly cancels the output conductance at DC and the DC gain to the slicer is too high for Newton. This is open and listed. ngspice's optran with a 3 ms transient produced NaN and is not used.
+   The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Beyond about 0.1 V the balanced pair saturates at a few nA, so the extractor node has almost no DC conductance (a diagnostic 100 Mohm in parallel converged). Four clamp PMOS in each element now hold its nodes within one threshold of each other and stay off at the 50 mV left after the low-pass. The 192-finger vpr replica was a second stiff node and is now 8 fingers at 1/24 of a unit. The driver's slicer and inverters sit at their trip point when the input is balanced, so the slicer has 0.1 uA of hysteresis (about 3 mV at sgl). A full-strength hysteresis converged at ss but latched the slicer. With these and the equalised pairs, tt and ff converge. At ss the limiter with the driver still failed while the cells had the cross pair. With the cascoded cell the limiter alone converges at every corner, and with the driver as load Newton still stalls at ss on the slicer at its trip point. The limiter_ac and noise benches therefore put 20 mV in series with one driver input (it carries no signal and the driver's extractor removes it) and start the extractor nodes at 0.7 V, near the output level at every corner. A start from vdd - 0.56 V fell back to a transient operating point in 2 of 20 ss mismatch samples, and the start from 0.7 V still falls back in 1 of 20 (sample 14). Setting the slicer's nodes to the state that the 20 mV selects made it worse (3 of 20), so the convergence at ss with mismatch stays open. ngspice's optran with a 3 ms transient produced NaN and is not used.
 
 Mirror error from drain-induced barrier lowering
    One vbp unit delivered 1.38 uA and the tails 12 to 18 % more than their ratio, because the reference diode sat at 0.27 V while the mirrored drains sat at 0.41 to 0.74 V, and these NMOS change their current by about 10 % per 0.1 V even at l=4u. The reference now sits under a wide diode that puts its drain near the tail level, and the vbp leg has a cascode gated from the reference. A unit sink at 0.41 V now carries 1.04 uA.
@@ -63,5 +102,62 @@ Output level after the mirrors were corrected
 Reference loop with two stable states
    A cascode gated from vcm gave the reference loop a second state at ss (vbn 0.52 V, vcm 0.29 V in a transient operating point). The cascode is gated from the diode on iref instead.
 
+Open reference mirrors
+   The reference loop was taken out. The reference is now a plain diode on the iref pin with fingers 10 % wider than a unit, so a unit sink carries 1.04, 0.97 and 1.10 uA into 0.45 V at tt, ss and ff, and 1.25, 1.18 and 1.31 uA into 0.75 V (private deck of the bias block). That error is shared by the tails, the bleeds and the vcm replica and is sized against. The vbp leg has an open cascode whose gate comes from a diode stack of its own, fed from vbn through its own PMOS mirror, because a stack under the pin source stopped long transients with a time step too small at iref and a feed from vbp would close a loop through the cascode. A first cascode that held the vbp sink at 0.49 V made the PMOS units 4 % strong, raised vcm by 15 mV and made the whole-chain operating point fall back at tt; a narrower cascode put vcm back within 8 mV.
+
+Pseudo-resistor replica at the element's body bias
+   The old replica's follower had its source at 0.13 to 0.30 V while the element's sits at 0.37 to 0.55 V, which made the element's VSG 11 to 62 mV too high across corners. Twenty follower devices driven from vcm now hold the replica's gate node at the element's level, iref still sets the replica's VSG through xmps, and the follower current is mirrored into the vpr diode. The element, rhigh included, reads 8.4, 9.9, 6.3, 7.2 and 9.8 Mohm at tt, ss, ff, sf and fs (old replica 5.7, 7.9, 3.8, 5.0 and 6.4 Mohm). limiter_ac at sf and fs (private decks at 1.2 V and 27 C, the previous gain cell) gave flow_khz of 5.4 and 4.0 kHz.
+
+Detector current after the loop came out
+   The detector's replica sinks carried about 0.9 uA, because their 2 um fingers sit against the reference's 2.2 um. The vsw replica device xm4 was narrowed from 1.8 to 1.6 um, which puts the top-device current at 9.9, 9.7 and 10.0 uA at tt, ss and ff (static, gate held at vsw).
+
+Slicer edge currents
+   The slicer's pull-up was a free copy of the mirror device and drove its rising edge with 40 to 50 times the unit current that the sink gives the falling edge. xsl now caps the pull-up at 2.2 units, and the edge currents are 1.13 and 1.15 uA at tt, 1.10 and 1.06 uA at ss and 1.14 and 1.25 uA at ff. A symmetric hysteresis was tried and made one mismatch sample fall back, so the one-sided hysteresis stays.
+
+Reference pin capacitance in the benches
+   With the loop gone, the extractor transient at tt still stopped with a time step too small at iref, a node fed by an ideal source and held only by gate capacitance, and the power-up run stopped the same way at 74 us. Every bench now loads the iref pin with 2 pF, which stands for the pad and the reference source's own capacitance, and the power-up run at tt then settled at 49.6 us. Looser tolerances (reltol 3e-4 and 1e-3) still stop at iref, so the sign-off options stay at reltol 1e-4.
+
+Whole-chain operating point at ss
+   At ss the operating point of the whole chain still fails every Newton homotopy and falls back to a transient one, with every extractor node 0.4 to 0.6 V below its level, pair B off and every cell output near vdd. The same deck without the detector and the filter converges at once, and with the exact node voltages of that solution as nodesets the whole chain converges too, but the same nodesets rounded to 10 mV do not (private decks, duty at ss, 20 mV offset). Removing the slicer's hysteresis, the detector's transistors, its Cq or its wire loads, gmin of 1e-10, rshunt of 1e9 ohm, KLU and longer iteration limits all left it failing. The whole-chain benches at ss therefore start from a power-up state. This is open and listed.
+
+Power-up at ss
+   From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). The power-up bench runs 300 us.
+
 Time step failure at node iref
    The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.
+
+   In the second circuit the loop is gone and the failures remain, at other times. The sign-off run stopped the discriminator at tt at 68 us and at ff at 232 us and the extractor at tt at 114 us, every time at iref. The 290 ohm rppd from the pin to vbn carries no current there, so the kit's resistor model sits at 0 V. With an ideal 290 ohm in its place the extractor at tt ran to its end, and so it did with the diode moved to the vbn side, where the pin current flows through the rppd, and two tt discriminator carriers also ran through (private runs). The same extractor run without its 20 mV driver source still stopped at iref at 2.3 us, so the resistor is not the whole cause, and the change was not taken into the circuit before a whole sign-off run could judge it.
+
+Layout
+------
+
+The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times. Each transistor group is a row of single-finger devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine on the right of the cell. The extractor capacitors stand in a column beyond the spines. The output sources xmo1 and xmo2 are a pair with their own dummies in the n-well row of the bleed sources. The limiter measures 447.6 um by 363.2 um (162,600 um2) with the w=10u element clamps. `make layout` writes build/fmfsk_limiter.gds in about 1.4 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
+
+The device sizes are one table at the top of the script. Finger count, finger width and length of every group and the segment count of every resistor follow from it. Before drawing, the script compares the table with w, l and ng in cells/fmfsk_limiter.sp, cells/fmfsk_gain_cell.sp and cells/fmfsk_pseudo_res.sp and stops with a list of the differences, because LVS does not compare resistor lengths. A resized device therefore takes two edits, its netlist line and its table entry.
+
+Resistors without EXTBlock
+   Magic's GDS carries no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh. The DRC deck accepts that, but LVS then finds no resistor at all. layout/resistor_layers.py copies the pSD of each resistor cell onto both layers, as the kit's PCells draw all three over the same box.
+
+Capacitors larger than the generator allows
+   The generator's check clips a cap_cmim side to 30 um when the device is made through magic::gencell. The script calls magic::gencell_makecell, which skips the check, and the deck accepts the 51.6 um plates.
+
+Gate contacts on narrow devices
+   With the default poly contact over the whole gate length, the gate metal of the 0.3 um and 0.5 um wide devices with long gates came within 0.18 um of the source and drain strips (M1.b). The contact covers half the gate length (polycov 50).
+
+Dummy devices
+   A dummy takes its gate contact at the bottom, and one metal1 plate joins gate, source, drain and the tie. The plate must reach up into the source and drain strips, because a plate that stops at the gate contact leaves a 0.16 um notch below them.
+
+Via pads and well ties
+   A single via pad on metal2 to metal4 is below the minimum area of 0.144 um2, so the pads in a via stack are 0.39 um square, which stays under the width at which the wide-metal spacing applies. The n-well extends 0.5 um beyond the n-tap row because of NW.e (0.24 um).
+
+Head resistance of segmented loads
+   The extracted netlist keeps a segmented rppd as several devices in series, and each adds two heads of 35 ohm um over the width (70 ohm at 0.5 um). The cascode runs with about 27 mV across it at tt, so a few mV less at the cell output cost gain. With the bias nodes held (see below), ten load segments of 40.4 um read 48.07 dB at tt and four of 101 um read 49.07 dB. Load segments are therefore up to 110 um long, and every segment count is rounded up to an even number so that the interleaved loads share one centroid. The 404 um loads are four segments of 101 um, which adds about 0.3 % to the load. The rhigh segments stay at 50 um, as their heads are negligible beside 2 Mohm.
+
+Resistor lengths in whole microns
+   Tcl divides two integers as integers, so a 404 um load split at 50 um became eight segments, seven of 50 um and one of 54 um, and the 676 um rhigh became segments of 48 um and 52 um. LVS passed, because it adds series resistors and does not compare their bodies. The segment count and length are now computed in floating point.
+
+Drawn gain against the schematic
+   In the limiter_drawn ac analysis, vcm moves by about 54 V and vbn and vbp by about 23 and 28 V per volt of source voltage, so any asymmetry of the layout turns this common-mode response into differential gain. The two signal buses below the cells therefore run between the vdd and vss buses, with the bias buses beyond them, and xmg2 stands in the tail row, away from the output tracks. This took the coupling from the positive and negative cell outputs to vbn from 20 and 6 fF to 8 and 6 fF, and from the negative output to vcg from 15 fF to under 1 fF. The bench reads 48.13 dB at tt and 29.64 dB at ff on the drawn limiter against 49.66 and 30.66 dB on the schematic. With vcm, vbn, vbp and vpr held by 1 F (a private deck) the drawn limiter reads 49.08 and 30.12 dB, and the schematic does not change, which puts the loss that belongs to the layout at about 0.6 dB. The rest comes from smaller unequal couplings in the rows, such as 6.8 fF from the positive output to sump against 2.2 fF from the negative output to sumn.
+
+Whole-chain run time with the extracted limiter
+   With the limiter's layout key in the models configuration, every whole-chain transient simulates the extracted limiter, whose 110 resistor segments each carry the r3_cmc model's internal nodes and whose wiring adds some 400 capacitors. The duty run at tt took 55 s of CPU for 40 us, about 1.3 s per microsecond against the 0.40 to 0.47 s measured on the schematic chain in fsk2 and discriminator runs at tt, the discriminator at tt took about 25 minutes, and the fsk2 record did not finish within signoff's 30 minutes. The models configuration therefore has no layout key yet, so its limiter rows are judged on the schematic, and the drawn limiter is judged in its own configuration (DRC, LVS and the extracted gain on limiter_drawn). Longer resistor segments and fewer wiring nodes must come first.

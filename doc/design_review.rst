@@ -127,3 +127,122 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Open and listed. A loop-gain bench of the reference loop at every corner, and a start-up run, must come with it, or the mirror must return to an open design with matched drain voltages.
      - discriminator, deviation, extractor at ss
+
+The states above are those of the first circuit. The first circuit was then run from a clean clone and at the crossings, and its revised plan (cascoded gain cell, open bias) was read by one reviewer with only the requirements and the plan. Cases V1 to V8 come from the runs and V9 to V12 from that reading. Their state in the second circuit follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, and its state
+     - Test or run
+   * - V1
+     - The cross-coupled pair on each cell's outputs acts at DC, so at -20 C the whole chain's operating point fails Newton and falls back to a transient one with the extractors uncharged.
+     - high
+     - Cross pair removed, cascode added. The limiter alone now converges at every corner, but the whole chain at ss still fails Newton (see the design notes, whole-chain operating point at ss), so every whole-chain ss row is open.
+     - limiter_ac and duty at ss
+   * - V2
+     - With mismatch a cell latches on the same positive feedback (one lower corner of 411 kHz).
+     - high
+     - The latch is gone with the cross pair, but the gain spreads widely over the mismatch samples from the cells' common-mode gain of about -1 and the missing level control. Open and listed.
+     - lim_flow_mismatch, 20 samples at each corner
+   * - V3
+     - 60.6 dB at ff, 70 C and 1.14 V on the schematic leaves nothing for extraction.
+     - high
+     - Improved, not met: 64.0 dB at ff and 61.4 dB at the crossing on the schematic. The extracted limiter gives 61.3 dB at ff.
+     - limiter_ac, limiter_drawn, the crossing run
+   * - V4
+     - The reference loop stops the long ss transients and the 4 ms fsk2 record with a time step too small at iref.
+     - high
+     - Partly fixed. The mirrors are open, the benches load the iref pin with 2 pF, and fsk2 at tt runs to its end with 0 bit errors. The discriminator at tt and ff and the extractor at tt still stop with a time step too small at iref, so the cause is still open.
+     - fsk2, extractor, powerup
+   * - V5
+     - The vpr replica's follower sits at another body bias, so the element spans 3.9 to 11 Mohm.
+     - medium
+     - Fixed. The replica's gate node is held at the element's level by followers from vcm, and the element spans 6.3 to 9.9 Mohm over tt, ss, ff, sf and fs.
+     - limiter_ac at sf and fs (private decks), lim_flow_mismatch
+   * - V6
+     - The extractor bench runs 120 us, while strong-carrier pumping acts over milliseconds.
+     - medium
+     - Added as a bench outside CI, extractor_long (2 ms at 100 mV peak), run by `make extractor-settling`. Not yet run on the second circuit.
+     - extractor_long
+   * - V7
+     - fsk2 takes about 1,870 s of CPU and sets CI's wall time.
+     - medium
+     - Lead-in cut to 125 us (3.875 ms record). Looser tolerances stop at iref, so the options stay. Bench times are recorded from the CI run.
+     - doc/bench_times.rst
+   * - V8
+     - The five-transistor OTA's gain of about 0.93 costs about 6.5 % of kd.
+     - medium
+     - Unchanged. The row stays out of reach and listed, and the model must carry the gain.
+     - deviation
+   * - V9
+     - A cascode-gate diode at 1/20 of the cascode's density puts the summing node below the tail.
+     - high
+     - Fixed. The diode runs at about 110 times the cascode's density, in moderate inversion, and pair A's drain-source voltage is 0.11 to 0.13 V at every corner.
+     - limiter_ac (cellN_vds_a_v)
+   * - V10
+     - Pinning the replica's common node to vcm without a servo removes iref from the element current.
+     - high
+     - Avoided. iref sets the replica's VSG through xmps, and the followers from vcm only set the body level.
+     - limiter_ac at the corners
+   * - V11
+     - With the drains hidden, full steering starves pair B.
+     - medium
+     - Fixed with an anti-parallel clamp across each cell's outputs, off at small signal. The strong-carrier margin is judged by extractor.margin_mv.
+     - extractor at every corner
+   * - V12
+     - One shared tail-level reference misses each cell's own input level.
+     - medium
+     - Fixed. Each cascode gate comes from its own cell's tail.
+     - limiter_ac per-cell levels
+
+The second circuit departs from the revised plan in the output sources, the short pair B, the element's low-pass and clamps, the replicas, the driver's bias filter and the benches' reference pin. That change was read by one reviewer who had only the requirements, the plan and a list of the departures, by hand calculation. The reading came after the change had been simulated, not before. Its cases are D1 to D7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, and its state
+     - Test or run
+   * - D1
+     - At ss the 206 kohm load at 3 uA drops 0.67 V, which would leave the outputs at 0.47 V and the tails of pairs A and B in triode.
+     - high
+     - Not borne out by simulation. limiter_ac at ss gives cell outputs of 0.70 to 0.72 V and tails of 0.34 to 0.35 V, because the loads carry less than 3 uA there. The load current rests on a difference of NMOS and PMOS units, so the output level has little margin against mirror error (see D2 and D4).
+     - limiter_ac per-cell levels at ss
+   * - D2
+     - The widened reference fingers aim the unit current at a drain of 0.45 V, but the tails sit lower, so the units are not at 1 uA where they work.
+     - medium
+     - Open. The tails sit at 0.39 V at tt in limiter_ac, and the comment in fmfsk_bias was corrected. The reference drain is to be held at the tail level by an open cascode.
+     - bias unit currents (private deck), limiter_ac
+   * - D3
+     - Pair B of 4 um2 per device raises a cell's input offset to about 3.3 mV (one sigma) and its output offset to about 65 mV, which compresses the next cell's gain.
+     - medium
+     - Open, consistent with the gain spread over mismatch samples (design notes, gain under mismatch). A wider pair B was tried and cost drain headroom at ff.
+     - lim_flow_mismatch, duty with 20 samples
+   * - D4
+     - The 1:4 vcm replica's small devices give vcm a random error of about 56 mV (one sigma), which sets cell 1's input level.
+     - medium
+     - Open. A replica of larger devices or at 1:1 is the proposed fix.
+     - limiter_ac with mismatch samples
+   * - D5
+     - In limiting the tail follows the high input, and the differential clamp does not keep the steered side's summing node above pair B's saturation, so margin_mv is near zero at tt.
+     - medium
+     - Checked by simulation where it ran: extractor margin_mv is 74.0 mV at ss and 5.3 mV at ff under the 100 mV carrier (the tt run stops at iref), so the margin holds but is thin at ff. A floor clamp on each side is the proposed fix.
+     - extractor at every corner
+   * - D6
+     - The ac benches put a 20 mV ideal source between the limiter and the driver, which the specification forbids, and the driver's extractor cancels most of it.
+     - medium
+     - Fixed in limiter_ac and limiter_drawn, whose operating points converge at every corner without it once the driver has its bias filter. The extractor bench still has one such source at each driver, because without it the ss operating point fell back to a transient one (private run). Open there.
+     - limiter_ac, limiter_drawn
+   * - D7
+     - The comments gave the cascode-gate diode's density ratio as 110 (it is about 30) and the driver's bias filter as 80 kHz (it is 40 kHz).
+     - low
+     - Both comments corrected. Pair A's drain-source voltage is 0.11 to 0.13 V at every corner in limiter_ac.
+     - limiter_ac (cellN_vds_a_v)

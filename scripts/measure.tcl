@@ -292,3 +292,49 @@ proc measure::worst_magnitude {values} {
     }
     return $worst
 }
+
+# settling of the duty cycle
+
+# Duty cycle of each whole period, from one rising crossing to the
+# next, as a list of {rise_time percent}.
+proc measure::period_duties {times values level} {
+    set edges [measure::crossings $times $values $level]
+    while {[llength $edges] && [lindex $edges 0 1] ne "rise"} {
+        set edges [lrange $edges 1 end]
+    }
+    set duties {}
+    for {set index 0} {$index + 2 < [llength $edges]} {incr index 2} {
+        lassign [lindex $edges $index] rise rise_kind
+        lassign [lindex $edges [expr {$index + 1}]] fall fall_kind
+        lassign [lindex $edges [expr {$index + 2}]] next next_kind
+        if {$rise_kind ne "rise" || $fall_kind ne "fall" || $next_kind ne "rise"} {
+            error "measure: crossings do not alternate near $rise"
+        }
+        lappend duties [list $rise [expr {100.0 * ($fall - $rise) / ($next - $rise)}]]
+    }
+    return $duties
+}
+
+# Time of the rising edge that opens the last unbroken run of periods
+# whose duty cycle lies within low to high percent. The run must hold
+# at least minimum periods and reach the end of the record.
+proc measure::settle_time {times values level low high minimum} {
+    set duties [measure::period_duties $times $values $level]
+    if {![llength $duties]} {
+        error "measure: no whole period in the record"
+    }
+    set run 0
+    set start {}
+    foreach entry [lreverse $duties] {
+        lassign $entry rise percent
+        if {$percent < $low || $percent > $high} {
+            break
+        }
+        incr run
+        set start $rise
+    }
+    if {$run < $minimum} {
+        error "measure: the duty cycle is not settled, only $run periods within $low to $high % at the end of the record"
+    }
+    return $start
+}

@@ -229,6 +229,12 @@ test fsk2-phase-sign {a 1 advances the phase at the deviation, a 0 retards it} -
     list [near [lindex $points 3] $step 1e-6] [near [lindex $points 5] 0 1e-6] [near [lindex $points 7] [expr {-$step}] 1e-6]
 } -result {1 1 1}
 
+test fsk2-lead-in {a short first bit ends at its own length and advances the phase in proportion} -body {
+    set points [fsk2::phase_points {1 0} 125e-6]
+    set step [expr {2 * acos(-1) * 10e3 * 125e-6}]
+    list [near [lindex $points 2] 125e-6 1e-12] [near [lindex $points 3] $step 1e-6] [near [lindex $points 4] 437.5e-6 1e-12]
+} -result {1 1 1}
+
 test fsk2-source-amplitude {the source card carries the amplitude and carrier} -body {
     fsk2::source_card 200e-6
 } -match glob -result "*bsig sp sn v = 200e-6 \\* sin(6.283185307179586 \\* 455000 \\* time*"
@@ -319,5 +325,55 @@ test bench-times-missing {a folder with no runs fails} -setup {
 } -cleanup {
     removeDirectory times_empty
 } -returnCodes error -match glob -result "*no folder*"
+
+# duty cycle settling
+
+test settle-known {a 30 % start that turns to 50 % at 50 us settles at 50 us} -body {
+    lassign [waveform {fmod($t, 2.2e-6) < ($t < 50e-6 ? 0.66e-6 : 1.1e-6) ? 1.2 : 0.0} 150e-6 5e-9] times values
+    near [measure::settle_time $times $values 0.6 45 55 20] 50.6e-6 2.3e-6
+} -result 1
+
+test settle-late {a 60 % start that turns to 48 % at 100 us settles at 100 us, not at half of it} -body {
+    lassign [waveform {fmod($t, 2.2e-6) < ($t < 100e-6 ? 1.32e-6 : 1.056e-6) ? 1.2 : 0.0} 200e-6 5e-9] times values
+    near [measure::settle_time $times $values 0.6 45 55 20] 101.2e-6 2.3e-6
+} -result 1
+
+test settle-reversed {48 % that turns to 60 % at 100 us is not settled} -body {
+    lassign [waveform {fmod($t, 2.2e-6) < ($t < 100e-6 ? 1.056e-6 : 1.32e-6) ? 1.2 : 0.0} 200e-6 5e-9] times values
+    measure::settle_time $times $values 0.6 45 55 20
+} -returnCodes error -match glob -result "*not settled, only 0 periods*"
+
+test settle-inverted {the inverted 30 % wave is 70 % and never settles} -body {
+    lassign [waveform {fmod($t, 2.2e-6) < 0.66e-6 ? 0.0 : 1.2} 100e-6 5e-9] times values
+    measure::settle_time $times $values 0.6 45 55 20
+} -returnCodes error -match glob -result "*not settled*"
+
+test settle-from-start {a wave in the window from its first period settles at its first rise} -body {
+    lassign [waveform {fmod($t + 1.0e-6, 2.2e-6) < 1.1e-6 ? 1.2 : 0.0} 100e-6 5e-9] times values
+    near [measure::settle_time $times $values 0.6 45 55 20] 1.2e-6 0.05e-6
+} -result 1
+
+test settle-flat {a wave that never crosses fails} -body {
+    lassign [waveform {0.1} 100e-6 5e-9] times values
+    measure::settle_time $times $values 0.6 45 55 20
+} -returnCodes error -match glob -result "*no whole period*"
+
+test post-powerup {the power-up post prints the settling time in microseconds} -setup {
+    set folder [makeDirectory post_powerup]
+    lassign [waveform {fmod($t, 2.2e-6) < ($t < 50e-6 ? 0.66e-6 : 1.1e-6) ? 1.2 : 0.0} 150e-6 5e-9] times values
+    write_table [file join $folder powerup_lop] {time v(xtop.lop)} [list $times $values]
+} -body {
+    run_post post_powerup.tcl $folder
+} -cleanup {
+    removeDirectory post_powerup
+} -match regexp -result {settle_us = (4[89]|5[0-3])\.\d\d}
+
+test post-powerup-missing {the power-up post fails without its record} -setup {
+    set folder [makeDirectory post_powerup_empty]
+} -body {
+    run_post post_powerup.tcl $folder
+} -cleanup {
+    removeDirectory post_powerup_empty
+} -returnCodes error -match glob -result "*no readable file*"
 
 cleanupTests

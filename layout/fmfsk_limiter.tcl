@@ -1,0 +1,645 @@
+# device sizes in um, w is the total width over ng fingers
+array set size {
+    xrtp  {w 2 l 5.5}
+    xrtn  {w 2 l 5.5}
+    xrp   {w 0.5 l 404}
+    xrn   {w 0.5 l 404}
+    xmo1  {w 4 l 2}
+    xmo2  {w 4 l 2}
+    xmc1  {w 20 l 0.5 ng 4}
+    xmc2  {w 20 l 0.5 ng 4}
+    xm1   {w 20 l 0.5 ng 4}
+    xm2   {w 20 l 0.5 ng 4}
+    xm5   {w 18 l 1 ng 9}
+    xm3   {w 16 l 0.25 ng 4}
+    xm4   {w 16 l 0.25 ng 4}
+    xm6   {w 16 l 1 ng 8}
+    xm7   {w 16 l 2 ng 4}
+    xm8   {w 16 l 2 ng 4}
+    xmg1  {w 4 l 2}
+    xmg2  {w 0.5 l 1.4}
+    xmk1  {w 2 l 0.5}
+    xmk2  {w 2 l 0.5}
+    xcep  {w 51.6 l 51.6}
+    xcen  {w 51.6 l 51.6}
+    xrf   {w 0.5 l 676}
+    xcf   {w 25.8 l 25.8}
+    xp1   {w 0.5 l 4}
+    xp2   {w 0.5 l 4}
+    xfol  {w 0.3 l 20}
+    xsink {w 0.5 l 4}
+    xcl1  {w 10 l 0.5}
+    xcl2  {w 10 l 0.5}
+    xcl3  {w 10 l 0.5}
+    xcl4  {w 10 l 0.5}
+}
+
+# The drawing follows the table, not the netlists, and LVS does not compare
+# resistor lengths, so the table is checked against the schematic first.
+proc check_sizes {files} {
+    global size
+    set errors {}
+    set missing [array names size]
+    foreach file $files {
+        set channel [open $file]
+        foreach line [split [read $channel] \n] {
+            set words [regexp -all -inline {[^\s;]+} [lindex [split $line ";"] 0]]
+            set instance [lindex $words 0]
+            if {![info exists size($instance)]} continue
+            set missing [lsearch -all -inline -not -exact $missing $instance]
+            set found [dict create ng 1]
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(w|l|ng)=([0-9.eE+-]+)u?$} $word -> key value]} {
+                    dict set found $key $value
+                }
+            }
+            set table [dict merge {ng 1} $size($instance)]
+            foreach key {w l ng} {
+                if {abs([dict get $table $key] - [dict get $found $key]) > 1e-6} {
+                    lappend errors "$instance $key: table [dict get $table $key], $file [dict get $found $key]"
+                }
+            }
+        }
+        close $channel
+    }
+    foreach instance $missing {
+        lappend errors "$instance is not in the schematic"
+    }
+    if {$errors ne ""} {
+        puts "size table does not match the schematic:\n[join $errors \n]"
+        exit 1
+    }
+}
+
+check_sizes {cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_res.sp}
+
+# longest straight resistor segment
+array set segment_max {rppd 110 rhigh 50}
+
+drc off
+units microns
+set track_pitch 0.7
+set spine_pitch 0.8
+
+# geometry helpers
+
+proc snap {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# via stack from metal a up to metal b, metal6 is TopMetal1
+proc stack {x y a b} {
+    for {set k $a} {$k < $b} {incr k} {
+        set upper [expr {$k + 1}]
+        if {$upper == 6} {
+            square metal5 $x $y 0.62
+            square metal6 $x $y 2.0
+            square via5 $x $y 0.62
+        } else {
+            # pads above metal1 meet the minimum area of 0.144 um2
+            square metal$k $x $y [expr {$k == 1 ? 0.3 : 0.39}]
+            square metal$upper $x $y 0.39
+            square via$k $x $y 0.2
+        }
+    }
+}
+
+proc label_at {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
+
+# device cells
+
+set device_cache [dict create]
+
+proc device_cell {kind params} {
+    global device_cache current_cell
+    set key [list $kind $params]
+    if {[dict exists $device_cache $key]} {
+        return [dict get $device_cache $key]
+    }
+    # A gate contact over half the length keeps its metal1 clear of the source
+    # and drain strips on the narrow devices. gencell_makecell skips the
+    # generator's check, which would clip a cap_cmim side to 30 um. 'bar 0'
+    # draws square contacts in the resistor heads in place of a contact bar
+    # (CntB.h1).
+    switch $kind {
+        nmos - pmos {
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params nf 1 guard 0 polycov 50 \
+                viasrc 0 viadrn 0 viagate 0]
+            set pins {D down G up S down}
+        }
+        rppd - rhigh {
+            set cell [magic::gencell_makecell sg13g2::$kind {*}$params nx 1 bar 0 guard 0 vias 0]
+            set pins {R1 up R2 down}
+        }
+        cap {
+            set cell [magic::gencell_makecell sg13g2::cap_cmim {*}$params]
+            set pins {}
+        }
+    }
+    load $cell
+    select top cell
+    set bbox [box values]
+    set found [dict create]
+    foreach {pin direction} $pins {
+        findlabel $pin
+        lassign [box values] x y
+        dict set found $pin [list $x $y $direction]
+    }
+    load $current_cell
+    set info [dict create cell $cell bbox $bbox pins $found kind $kind]
+    if {$kind eq "cap"} {dict set info side [dict get $params l]}
+    dict set device_cache $key $info
+    return $info
+}
+
+# Both plates are tapped on the capacitor's left, the top plate from TopMetal1
+# and the bottom plate from Metal5, and each tap drops to a metal4 link that
+# runs left to its spine.
+proc draw_cap {instance info x y top bottom} {
+    global cap_links
+    box values 0 0 0 0
+    getcell [dict get $info cell] child 0 0 parent [snap $x] [snap $y]
+    identify $instance
+    set side [dict get $info side]
+    set plate_edge [expr {$x - ($side / 2.0 + 0.6)}]
+    set tap_x [expr {$plate_edge - 2.5}]
+    set top_y [expr {$y + $side / 4.0}]
+    set bottom_y [expr {$y - $side / 4.0}]
+    rect metal6 [expr {$x - $side / 2.0 + 1.0}] [expr {$top_y - 1.0}] [expr {$tap_x - 1.0}] [expr {$top_y + 1.0}]
+    stack $tap_x $top_y 4 6
+    rect metal5 $plate_edge [expr {$bottom_y - 0.5}] [expr {$tap_x - 0.5}] [expr {$bottom_y + 0.5}]
+    stack $tap_x $bottom_y 4 5
+    lappend cap_links [list $top $top_y $tap_x] [list $bottom $bottom_y $tap_x]
+}
+
+# rows
+
+# Every row is a line of devices with its own horizontal metal2 tracks,
+# sources and drains below, gates above. Tracks of nets that leave the row run
+# to the net's vertical metal3 spine on the right of the cell.
+proc interleave {a na b nb} {
+    set order {}
+    if {$na == $nb && $na % 2 == 0} {
+        for {set k 0} {$k < $na / 2} {incr k} {lappend order $a $b $b $a}
+    } elseif {$na >= $nb} {
+        for {set k 0} {$k < $na + $nb} {incr k} {lappend order [expr {$k % 2 ? $b : $a}]}
+    } else {
+        return [interleave $b $nb $a $na]
+    }
+    return $order
+}
+
+proc assign_levels {spans} {
+    set levels {}
+    set result [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net xmin xmax
+        set placed -1
+        for {set k 0} {$k < [llength $levels]} {incr k} {
+            if {$xmin > [lindex $levels $k] + 1.0} {
+                set placed $k
+                break
+            }
+        }
+        if {$placed < 0} {
+            set placed [llength $levels]
+            lappend levels $xmax
+        } else {
+            lset levels $placed $xmax
+        }
+        dict set result $net $placed
+    }
+    return [list [llength $levels] $result]
+}
+
+proc is_local {net} {string match _* $net}
+
+# items: {instance kind params nets dummy}
+proc draw_row {y0 items bar {well ""}} {
+    global track_pitch global_tracks bars
+    set x 0.0
+    set placed {}
+    set bottom 1e9
+    set top -1e9
+    foreach item $items {
+        lassign $item instance kind params nets dummy
+        set info [device_cell $kind $params]
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        set gap [expr {$kind in {nmos pmos} ? 0.6 : 1.2}]
+        if {$placed ne ""} {set x [expr {$x + $gap}]}
+        set origin [expr {$x - $x1}]
+        set x [expr {$origin + $x2}]
+        lappend placed [list $instance $info $origin $nets $dummy]
+        set bottom [expr {min($bottom, $y1)}]
+        set top [expr {max($top, $y2)}]
+    }
+    set right $x
+
+    # spans of the nets on each side
+    foreach entry $placed {
+        lassign $entry instance info origin nets dummy
+        if {$dummy} continue
+        dict for {pin where} [dict get $info pins] {
+            lassign $where px py direction
+            set net [dict get $nets $pin]
+            if {$net eq $bar} continue
+            set px [expr {$origin + $px}]
+            if {[info exists span($direction,$net)]} {
+                lassign $span($direction,$net) xmin xmax
+                set span($direction,$net) [list [expr {min($xmin, $px)}] [expr {max($xmax, $px)}]]
+            } else {
+                set span($direction,$net) [list $px $px]
+            }
+        }
+    }
+    foreach direction {down up} {
+        set list {}
+        foreach key [array names span $direction,*] {
+            set net [lindex [split $key ,] 1]
+            lassign $span($key) xmin xmax
+            if {![is_local $net]} {set xmax 1e9}
+            lappend list [list $net $xmin $xmax]
+        }
+        lassign [assign_levels $list] count($direction) level($direction)
+    }
+
+    # vertical placement
+    set bar_y [expr {$y0 + 0.4}]
+    set first_down [expr {$y0 + ($bar eq "" ? 0.3 : 1.3)}]
+    set last_down [expr {$first_down + ($count(down) - 1) * $track_pitch}]
+    set device_y [expr {$last_down + 0.8 - $bottom}]
+    set first_up [expr {$device_y + $top + 0.8}]
+    set row_top [expr {$first_up + ($count(up) - 1) * $track_pitch + 0.3}]
+    set row_top [expr {max($row_top, $device_y + $top)}]
+
+    foreach entry $placed {
+        lassign $entry instance info origin nets dummy
+        box values 0 0 0 0
+        getcell [dict get $info cell] child 0 0 parent [snap $origin] [snap $device_y]
+        identify $instance
+        if {$dummy} {
+            # source, drain and the lower gate contact all go to the bar
+            lassign [dict get $info pins D] dx dy
+            lassign [dict get $info pins S] sx
+            lassign [dict get $info pins G] gx gy
+            rect metal1 [expr {$origin + $dx - 0.13}] $bar_y [expr {$origin + $sx + 0.13}] [expr {$device_y + $dy}]
+            continue
+        }
+        dict for {pin where} [dict get $info pins] {
+            lassign $where px py direction
+            set net [dict get $nets $pin]
+            set px [expr {$origin + $px}]
+            set py [expr {$device_y + $py}]
+            set width [expr {$pin eq "G" ? 0.2 : 0.26}]
+            if {$net eq $bar} {
+                vwire metal1 $px $py $bar_y $width
+                continue
+            }
+            set k [dict get $level($direction) $net]
+            if {$direction eq "down"} {
+                set ty [expr {$first_down + $k * $track_pitch}]
+            } else {
+                set ty [expr {$first_up + $k * $track_pitch}]
+            }
+            vwire metal1 $px $py $ty $width
+            stack $px $ty 1 2
+            set track($direction,$net) $ty
+        }
+    }
+
+    # tracks
+    foreach key [array names track] {
+        lassign [split $key ,] direction net
+        lassign $span($key) xmin xmax
+        if {[is_local $net]} {
+            hwire metal2 $track($key) $xmin $xmax
+        } else {
+            lappend global_tracks [list $net $track($key) $xmin]
+        }
+    }
+
+    # substrate or well ties along the row
+    if {$bar ne ""} {
+        set tap [expr {$well eq "" ? "ptap" : "ntap"}]
+        if {$well ne ""} {
+            rect nwell -1.0 [expr {$y0 - 0.5}] [expr {$right + 1.0}] [expr {$device_y + $top + 0.4}]
+        }
+        rect $tap -0.5 [expr {$bar_y - 0.25}] [expr {$right + 0.5}] [expr {$bar_y + 0.25}]
+        hwire metal1 $bar_y -0.35 [expr {$right + 0.35}]
+        rect ${tap}c -0.35 [expr {$bar_y - 0.08}] [expr {$right + 0.35}] [expr {$bar_y + 0.08}]
+        lappend bars [list $bar $bar_y $right]
+    }
+    return [list $row_top $right]
+}
+
+# spines on the right of a cell, one per net, ports reach down to the cell's foot
+proc draw_spines {x0 order ports foot} {
+    global global_tracks bars cap_links spine_pitch
+    set spine_x [dict create]
+    set k 0
+    foreach net $order {
+        dict set spine_x $net [expr {$x0 + $k * $spine_pitch}]
+        incr k
+    }
+    foreach net $order {
+        set low 1e9
+        set high -1e9
+        if {$net in $ports} {set low $foot}
+        foreach track $global_tracks {
+            lassign $track name y
+            if {$name eq $net} {set low [expr {min($low, $y)}]; set high [expr {max($high, $y)}]}
+        }
+        foreach link [concat $bars $cap_links] {
+            lassign $link name y
+            if {$name eq $net} {set low [expr {min($low, $y)}]; set high [expr {max($high, $y)}]}
+        }
+        if {$high < $low} continue
+        vwire metal3 [dict get $spine_x $net] $low $high
+    }
+    foreach track $global_tracks {
+        lassign $track net y xmin
+        set x [dict get $spine_x $net]
+        hwire metal2 $y $xmin $x
+        stack $x $y 2 3
+    }
+    foreach bar $bars {
+        lassign $bar net y right
+        set x [dict get $spine_x $net]
+        hwire metal1 $y $right $x
+        stack $x $y 1 3
+    }
+    foreach link $cap_links {
+        lassign $link net y tap_x
+        set x [dict get $spine_x $net]
+        hwire metal4 $y $x $tap_x
+        stack $x $y 3 4
+    }
+    return $spine_x
+}
+
+# item lists
+
+proc mos_fingers {instance} {
+    global size
+    set params $size($instance)
+    set fingers [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set finger_w [expr {[dict get $params w] / double($fingers)}]
+    return [list $fingers [list w $finger_w l [dict get $params l]]]
+}
+
+proc mos_group {kind a nets_a b nets_b bar} {
+    lassign [mos_fingers $a] count_a params_a
+    lassign [mos_fingers $b] count_b params_b
+    set index($a) 0
+    set index($b) 0
+    set items [list [dummy $kind $params_a $bar $a]]
+    foreach name [interleave $a $count_a $b $count_b] {
+        set nets [expr {$name eq $a ? $nets_a : $nets_b}]
+        set params [expr {$name eq $a ? $params_a : $params_b}]
+        lappend items [list ${name}_$index($name) $kind [concat $params topc 1 botc 0] $nets 0]
+        incr index($name)
+    }
+    lappend items [dummy $kind $params_b $bar ${b}_end]
+    return $items
+}
+
+proc dummy {kind params bar name} {
+    list ${name}_dummy $kind [concat $params topc 0 botc 1] [list D $bar G $bar S $bar] 1
+}
+
+proc mos {instance kind nets {name ""}} {
+    lassign [mos_fingers $instance] count params
+    if {$name eq ""} {set name $instance}
+    set items {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend items [list ${name}_$k $kind [concat $params topc 1 botc 0] $nets 0]
+    }
+    return $items
+}
+
+# interleaved series segments of two resistors, each from its first net to its last
+proc resistor_pair {kind key a first_a last_a b first_b last_b} {
+    global size segment_max
+    set params $size($key)
+    set length [dict get $params l]
+    # an even count, so that the two centroids coincide
+    set count [expr {int(ceil(double($length) / $segment_max($kind)))}]
+    incr count [expr {$count % 2}]
+    set piece [snap [expr {double($length) / $count}]]
+    set last_piece [snap [expr {$length - ($count - 1) * $piece}]]
+    set index($a) 0
+    set index($b) 0
+    set items {}
+    foreach name [interleave $a $count $b $count] {
+        set k $index($name)
+        set first [expr {$name eq $a ? $first_a : $first_b}]
+        set last [expr {$name eq $a ? $last_a : $last_b}]
+        set lower [expr {$k == 0 ? $first : "_${name}_$k"}]
+        set upper [expr {$k == $count - 1 ? $last : "_${name}_[expr {$k + 1}]"}]
+        if {$k % 2} {
+            set nets [list R1 $lower R2 $upper]
+        } else {
+            set nets [list R1 $upper R2 $lower]
+        }
+        set l [expr {$k == $count - 1 ? $last_piece : $piece}]
+        lappend items [list ${name}_$k $kind [list w [dict get $params w] l $l] $nets 0]
+        incr index($name)
+    }
+    return $items
+}
+
+# gain cell
+
+proc gain_cell {name} {
+    global global_tracks bars cap_links current_cell size spine_pitch
+    set global_tracks {}
+    set bars {}
+    set cap_links {}
+    cellname create $name
+    load $name
+    set current_cell $name
+    set rows {}
+
+    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn]]
+    lappend rows [list vss [concat \
+        [mos_group nmos xm1 {D sumn G inp S taila} xm2 {D sump G inn S taila} vss] \
+        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss]]]
+    lappend rows [list vss [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]
+    lappend rows [list vss [concat \
+        [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
+        [mos xmg2 nmos {D vcg G vcg S taila}]]]
+    lappend rows [list vss [concat [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]]]
+    lappend rows [list vdd [concat \
+        [mos_group pmos xm7 {D sump G vbp S vdd} xm8 {D sumn G vbp S vdd} vdd] \
+        [mos_group pmos xmo1 {D outp G vbp S vdd} xmo2 {D outn G vbp S vdd} vdd] \
+        [mos xmg1 pmos {D vcg G vbp S vdd}]] well]
+    lappend rows [list "" [resistor_pair rppd xrp xrp vdd outp xrn vdd outn]]
+
+    # pseudo-resistor elements, one per side
+    lappend rows [list vss [concat \
+        [mos xfol nmos {D vdd G cp S gp} xfol_p] [mos xsink nmos {D gp G vpr S vss} xsink_p] \
+        [mos xsink nmos {D gn G vpr S vss} xsink_n] [mos xfol nmos {D vdd G cn S gn} xfol_n]]]
+    foreach side {p n} {
+        set b ext$side
+        lappend rows [list c$side [concat \
+            [mos xp1 pmos [list D f$side G g$side S c$side] xp1_$side] \
+            [mos xp2 pmos [list D $b G g$side S c$side] xp2_$side] \
+            [mos xcl3 pmos [list D f$side G f$side S c$side] xcl3_$side] \
+            [mos xcl4 pmos [list D $b G $b S c$side] xcl4_$side]] well]
+        lappend rows [list f$side [mos xcl1 pmos [list D $b G $b S f$side] xcl1_$side] well]
+        lappend rows [list $b [mos xcl2 pmos [list D f$side G f$side S $b] xcl2_$side] well]
+    }
+
+    set y 0.0
+    set width 0.0
+    foreach row $rows {
+        lassign $row bar items well
+        lassign [draw_row $y $items $bar $well] top right
+        set y [expr {$top + 3.0}]
+        set width [expr {max($width, $right)}]
+    }
+
+    # a quiet net between the two halves of every differential spine pair
+    set order {inp vbn inn outp vdd outn sump vcg sumn extp vss extn fp vbp fn gp vpr gn cp tailb cn taila}
+    set spine_start [expr {$width + 2.0}]
+
+    # extractor capacitors in a column right of the spines
+    set tap_x [expr {$spine_start + [llength $order] * $spine_pitch + 2.0}]
+    set y 0.0
+    foreach {instance key top} {xcep xcep extp xcen xcen extn xcf_p xcf fp xcf_n xcf fn} {
+        set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
+        set half [expr {[dict get $info side] / 2.0 + 0.6}]
+        draw_cap $instance $info [expr {$tap_x + 2.5 + $half}] [expr {$y + $half}] $top vss
+        set y [expr {$y + 2 * $half + 4.0}]
+    }
+
+    set ports {inp inn outp outn vdd vss vbn vbp vpr}
+    set spine_x [draw_spines $spine_start $order $ports -1.0]
+    foreach net $ports {
+        label_at $net metal3 [dict get $spine_x $net] -1.0
+    }
+    return $spine_x
+}
+
+# limiter
+
+proc limiter {} {
+    global size current_cell
+    set spine_x [gain_cell fmfsk_gain_cell]
+    load fmfsk_gain_cell
+    select top cell
+    lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
+    set pitch [expr {$cell_x2 - $cell_x1 + 12.0}]
+
+    cellname create fmfsk_limiter
+    load fmfsk_limiter
+    set current_cell fmfsk_limiter
+    for {set k 0} {$k < 3} {incr k} {
+        box values 0 0 0 0
+        getcell fmfsk_gain_cell child 0 0 parent [snap [expr {$k * $pitch}]] 0
+        identify x[expr {$k + 1}]
+    }
+
+    # nets below the cells, one level each
+    # The signal buses lie between vdd and vss, because the bias nets move with
+    # the input common mode in the ac bench and would couple into one side only.
+    set levels {vbn vbp vpr vdd positive vss negative}
+    set net_of(positive) {inp o1p o2p outp}
+    set net_of(negative) {inn o1n o2n outn}
+    set bus_y [dict create]
+    set k 0
+    foreach level $levels {
+        dict set bus_y $level [expr {-3.0 - $k * 0.8}]
+        incr k
+    }
+    set left_end -4.0
+    set right_end [expr {2 * $pitch + $cell_x2 + 4.0}]
+
+    # termination resistors, inputs reach up to their levels
+    set vcm_y [expr {-3.0 - [llength $levels] * 0.8 - 12.0}]
+    set info [device_cell rppd $size(xrtp)]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set resistor_y [expr {$vcm_y + 1.0 - $y1}]
+    set resistor_x(positive) -12.0
+    set resistor_x(negative) -8.0
+    foreach {instance level} {xrtp positive xrtn negative} {
+        set x $resistor_x($level)
+        box values 0 0 0 0
+        getcell [dict get $info cell] child 0 0 parent [snap $x] [snap $resistor_y]
+        identify $instance
+        lassign [dict get $info pins R1] px top_y
+        lassign [dict get $info pins R2] px bottom_y
+        set y [dict get $bus_y $level]
+        vwire metal1 $x [expr {$resistor_y + $top_y}] $y 0.26
+        stack $x $y 1 2
+        vwire metal1 $x [expr {$resistor_y + $bottom_y}] $vcm_y 0.26
+        stack $x $vcm_y 1 2
+    }
+    hwire metal2 $vcm_y $resistor_x(positive) $resistor_x(negative)
+    label_at vcm metal2 $resistor_x(positive) $vcm_y
+
+    # cell ports down to their levels
+    set reach [dict create]
+    for {set k 0} {$k < 3} {incr k} {
+        set offset [expr {$k * $pitch}]
+        foreach {port level index} {vdd vdd 0 vss vss 0 vbn vbn 0 vbp vbp 0 vpr vpr 0 \
+                inp positive 0 inn negative 0 outp positive 1 outn negative 1} {
+            set x [expr {$offset + [dict get $spine_x $port]}]
+            set y [dict get $bus_y $level]
+            vwire metal3 $x -1.0 $y
+            stack $x $y 2 3
+            if {$level in {positive negative}} {
+                set net [lindex $net_of($level) [expr {$k + $index}]]
+                dict lappend reach $net $x
+            }
+        }
+    }
+    foreach level {vdd vss vbn vbp vpr} {
+        set y [dict get $bus_y $level]
+        hwire metal2 $y $left_end $right_end
+        label_at $level metal2 $left_end $y
+    }
+    foreach level {positive negative} {
+        set y [dict get $bus_y $level]
+        foreach net $net_of($level) {
+            set xs [dict get $reach $net]
+            if {$net in {inp inn}} {lappend xs $resistor_x($level)}
+            if {$net in {outp outn}} {lappend xs $right_end}
+            hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            if {$net in {inp inn}} {label_at $net metal2 $resistor_x($level) $y}
+            if {$net in {outp outn}} {label_at $net metal2 $right_end $y}
+        }
+    }
+}
+
+limiter
+load fmfsk_limiter
+select top cell
+puts "fmfsk_limiter bbox [box values]"
+file mkdir build
+gds write build/fmfsk_limiter.gds
+quit -noprompt
