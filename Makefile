@@ -48,7 +48,7 @@ plots: layout
 
 CROSSINGS := signoff/crossings/crossings.toml
 
-# outside CI, recorded in doc/corner_runs.rst
+# outside CI
 crossings: build layout
 	$(SIGNOFF) sim -j 4 --samples 0 $(CROSSINGS) limiter_ac duty buffer_loop discriminator --corner ss_hot,ff_low,tt_wcs,tt_bcs
 	$(SIGNOFF) sim -j 2 --samples 0 $(CROSSINGS) limiter_ac --corner sf,fs --out build/signoff/skewed
