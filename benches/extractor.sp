@@ -9,8 +9,7 @@ vsigw spw snw dc 0 sin(0 2m 455k)
 rspw spw inpw 750
 rsnw snw innw 750
 xlimw vdd 0 inpw innw limpw limnw vbn vbp vpr vcm fmfsk_limiter
-vofsw limpw limpdw dc 20m
-xdrvw vdd 0 limpdw limnw lopw lonw gpw gnw vbn vbp vpr vsw fmfsk_driver
+xdrvw vdd 0 limpw limnw lopw lonw gpw gnw vbn vbp vpr vsw fmfsk_driver
 xwlimpw limpw 0 cparasitic c=8f
 xwlimnw limnw 0 cparasitic c=8f
 xwlopw lopw 0 cparasitic c=10f
@@ -23,8 +22,7 @@ vsigs sps sns dc 0 sin(0 200m 455k)
 rsps sps inps 750
 rsns sns inns 750
 xlims vdd 0 inps inns limps limns vbn vbp vpr vcm fmfsk_limiter
-vofss limps limpds dc 20m
-xdrvs vdd 0 limpds limns lops lons gps gns vbn vbp vpr vsw fmfsk_driver
+xdrvs vdd 0 limps limns lops lons gps gns vbn vbp vpr vsw fmfsk_driver
 xwlimps limps 0 cparasitic c=8f
 xwlimns limns 0 cparasitic c=8f
 xwlops lops 0 cparasitic c=10f
@@ -33,8 +31,7 @@ xwgps gps 0 cparasitic c=10f
 xwgns gns 0 cparasitic c=10f
 
 * the stored levels start from the operating point, where they equal their
-* input levels. 20 mV in series with one input of each driver keeps its slicer
-* off its trip point, which newton needs, and the driver's own extractor removes it.
+* input levels
 .nodeset v(xlimw.x1.extp)={vdd-0.5} v(xlimw.x1.extn)={vdd-0.5} v(xlimw.x2.extp)={vdd-0.5} v(xlimw.x2.extn)={vdd-0.5} v(xlimw.x3.extp)={vdd-0.5} v(xlimw.x3.extn)={vdd-0.5}
 .nodeset v(xdrvw.gbp)={vdd-0.5} v(xdrvw.gbn)={vdd-0.5} v(xdrvw.sgla)={vdd} v(xdrvw.slice)=0 v(xdrvw.sglb)=0 v(xdrvw.sglbb)={vdd}
 .nodeset v(xlims.x1.extp)={vdd-0.5} v(xlims.x1.extn)={vdd-0.5} v(xlims.x2.extp)={vdd-0.5} v(xlims.x2.extn)={vdd-0.5} v(xlims.x3.extp)={vdd-0.5} v(xlims.x3.extn)={vdd-0.5}
@@ -51,7 +48,7 @@ xwgns gns 0 cparasitic c=10f
 .meas tran dwx2n avg par('v(xlimw.x2.extn)-v(xlimw.o1n)') from={t1} to={t2}
 .meas tran dwx3p avg par('v(xlimw.x3.extp)-v(xlimw.o2p)') from={t1} to={t2}
 .meas tran dwx3n avg par('v(xlimw.x3.extn)-v(xlimw.o2n)') from={t1} to={t2}
-.meas tran dwdrvp avg par('v(xdrvw.gbp)-v(limpdw)') from={t1} to={t2}
+.meas tran dwdrvp avg par('v(xdrvw.gbp)-v(limpw)') from={t1} to={t2}
 .meas tran dwdrvn avg par('v(xdrvw.gbn)-v(limnw)') from={t1} to={t2}
 .meas tran dsx1p avg par('v(xlims.x1.extp)-v(inps)') from={t1} to={t2}
 .meas tran dsx1n avg par('v(xlims.x1.extn)-v(inns)') from={t1} to={t2}
@@ -59,7 +56,7 @@ xwgns gns 0 cparasitic c=10f
 .meas tran dsx2n avg par('v(xlims.x2.extn)-v(xlims.o1n)') from={t1} to={t2}
 .meas tran dsx3p avg par('v(xlims.x3.extp)-v(xlims.o2p)') from={t1} to={t2}
 .meas tran dsx3n avg par('v(xlims.x3.extn)-v(xlims.o2n)') from={t1} to={t2}
-.meas tran dsdrvp avg par('v(xdrvs.gbp)-v(limpds)') from={t1} to={t2}
+.meas tran dsdrvp avg par('v(xdrvs.gbp)-v(limps)') from={t1} to={t2}
 .meas tran dsdrvn avg par('v(xdrvs.gbn)-v(limns)') from={t1} to={t2}
 
 * least mean drain headroom of pair b over whole periods, from its drain (the

@@ -32,9 +32,30 @@ xpb2 outn vbpf vdd vdd sg13_lv_pmos w=10u l=2u ng=2  ; matches xpb1
 xrl1 vdd outp vss rppd w=0.5u l=550u  ; 280 kohm, 0.42 V at 1.5 uA
 xrl2 vdd outn vss rppd w=0.5u l=550u  ; matches xrl1
 
+* output clamp
+* The single-ended stage is coupled and slices at the mean of outp - outn, so
+* the input cell's clipping must be even on both sides. Left to the loads and
+* bleeds it was not, and tt mismatch samples read 42.8 to 55.1 % duty.
+xmk1 outp outp outn vss sg13_lv_nmos w=2u l=0.5u  ; off at small signal
+xmk2 outn outn outp vss sg13_lv_nmos w=2u l=0.5u  ; matches xmk1
+
+* coupling into the single-ended stage
+* The stage takes only the carrier, and its gates sit at the centre of outp and
+* outn. With outp and outn on the gates, the slicer, the gate drive and the
+* detector toggled while the extractor nodes came up, and the ss operating
+* point of the whole chain failed every homotopy. The slicer has no hysteresis,
+* because 3 mV of it folded the homotopy and stopped long transients with a
+* time step too small while the slicer switched.
+xcc1 coupledp outp cap_cmim w=36.5u l=36.5u  ; 2 pF, top plate on the gate
+xcc2 coupledn outn cap_cmim w=36.5u l=36.5u  ; matches xcc1
+xrb1 coupledp centre vss rhigh w=0.5u l=676u  ; 2 Mohm, 40 kHz with xcc1
+xrb2 coupledn centre vss rhigh w=0.5u l=676u  ; matches xrb1
+xra1 outp centre vss rhigh w=0.5u l=1352u  ; 4 Mohm, sets centre midway between outp and outn
+xra2 outn centre vss rhigh w=0.5u l=1352u  ; matches xra1
+
 * differential to single ended
-xmd1 mir outn taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA per side
-xmd2 sgl outp taild vss sg13_lv_nmos w=2u l=1u  ; matches xmd1
+xmd1 mir coupledn taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA per side, gate coupled from outn
+xmd2 sgl coupledp taild vss sg13_lv_nmos w=2u l=1u  ; matches xmd1
 xtd taild vbnf vss vss sg13_lv_nmos w=4u l=1u ng=2  ; 2 uA, two bias units
 xpm1 mir mir vdd vdd sg13_lv_pmos w=4u l=2u  ; mirror at the bias unit
 xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1
@@ -49,14 +70,6 @@ xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1
 xsl hs vbpf vdd vdd sg13_lv_pmos w=8.8u l=2u ng=2  ; 2.2 units, the sink gains 10 % at mid-rail
 xsp slice sgl hs hs sg13_lv_pmos w=4u l=2u  ; same as xpm1, trips at the mirror level
 xsn slice vbnf vss vss sg13_lv_nmos w=2u l=1u  ; one unit sink
-
-* slicer hysteresis
-* A balanced input leaves the slicer and the first inverters at their trip
-* points, where the DC solution hangs on nV at the extractor nodes and the
-* operating point does not converge. A 0.1 uA feedback gives about 3 mV of
-* hysteresis at sgl, which both edges see alike.
-xsh1 slice sgla hyst vdd sg13_lv_pmos w=0.5u l=0.13u  ; switch, on while slice is high
-xsh2 hyst vbpf vdd vdd sg13_lv_pmos w=0.4u l=2u  ; a tenth of a bias unit
 
 * restoring inverters
 xi1n sgla slice vss vss sg13_lv_nmos w=0.5u l=0.5u  ; long, limits crowbar on the slow fall
@@ -97,5 +110,7 @@ xcw6 slice vss cparasitic c=5f
 xcw7 sgla vss cparasitic c=5f
 xcw8 sglb vss cparasitic c=5f
 xcw9 sglbb vss cparasitic c=5f
+xcw10 coupledp vss cparasitic c=5f
+xcw11 coupledn vss cparasitic c=5f
 
 .ends fmfsk_driver

@@ -45,6 +45,8 @@ Gain under mismatch
 
    No size change within the present device list improved the spread. A cascode-gate diode that sets pair A's drain to about 3 UT, with pair B at w=32u l=0.13u to keep its own headroom, gave 6, 4 and 2 samples at 60 dB at tt, ss and ff. Tail A at eight units with a quarter-unit diode feed, which matches the vbn ripple of pairs A and B, gave 2 of 20 at ff. A pair B of w=32u l=0.25u raised the count at ss from 6 to 11 and at tt from 8 to 10, but it takes about 22 mV from pair B's drain headroom at ff, where the extractor margin is 4.6 mV, and it left ff at 1 of 20. The same area at l=0.18u kept the headroom and gave no gain. The limiter needs a level control of its own (common-mode feedback on each cell's output or on the bleed sources) and decoupling of vbn and vbp against the driver, so the sizes are left as drawn.
 
+   A level loop was then tried in private copies of the gain cell and run with limiter_ac over the 20 samples at each corner. In each cell a pair sensing inp and inn against a small pair sensing outp and outn (24:1 in W/L) drives a PMOS diode that sets the output sources xmo1 and xmo2 and the bleeds, which holds the output level about 0.1 V above the input level. Pair A grew to w=30u ng=6, pair B to w=64u ng=16, the bleeds and output sources to four times their area, and vcm came from one pair A finger over a 184 kohm rppd fed from vbn. The worst gain over the samples rose from 33.3, 29.6 and 30.9 dB to 57.7, 51.0 and 60.9 dB at tt, ss and ff, the lower corner stayed within 13 kHz wherever the operating point converged, and the nominal rows held (73.4, 78.5 and 68.8 dB). It was not taken in. Three ss samples still fell back to a transient operating point (one reads 114.6 kHz), 3, 2 and 4 samples stay below 64 dB, the strong-carrier shift at ss rose to 41.1 mV against 30 mV, the supply rose by 7 uA, and the drawn limiter would have to be redrawn. The gain misses that remain come from each cell's differential offset. A cell's DC gain for its own mismatch is about 20, which puts its output offset near 40 mV (one sigma), and the worst of 60 draws costs the next pair A 10 to 25 dB. About three times the area of both pairs, or a cell with less DC gain for its own offset, is needed.
+
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
 
@@ -112,13 +114,19 @@ Detector current after the loop came out
    The detector's replica sinks carried about 0.9 uA, because their 2 um fingers sit against the reference's 2.2 um. The vsw replica device xm4 was narrowed from 1.8 to 1.6 um, which puts the top-device current at 9.9, 9.7 and 10.0 uA at tt, ss and ff (static, gate held at vsw).
 
 Slicer edge currents
-   The slicer's pull-up was a free copy of the mirror device and drove its rising edge with 40 to 50 times the unit current that the sink gives the falling edge. xsl now caps the pull-up at 2.2 units, and the edge currents are 1.13 and 1.15 uA at tt, 1.10 and 1.06 uA at ss and 1.14 and 1.25 uA at ff. A symmetric hysteresis was tried and made one mismatch sample fall back, so the one-sided hysteresis stays.
+   The slicer's pull-up was a free copy of the mirror device and drove its rising edge with 40 to 50 times the unit current that the sink gives the falling edge. xsl now caps the pull-up at 2.2 units, and the edge currents are 1.13 and 1.15 uA at tt, 1.10 and 1.06 uA at ss and 1.14 and 1.25 uA at ff. A symmetric hysteresis was tried and made one mismatch sample fall back. The one-sided hysteresis was later removed as well (see whole-chain operating point at ss).
 
 Reference pin capacitance in the benches
    With the loop gone, the extractor transient at tt still stopped with a time step too small at iref, a node fed by an ideal source and held only by gate capacitance, and the power-up run stopped the same way at 74 us. Every bench now loads the iref pin with 2 pF, which stands for the pad and the reference source's own capacitance, and the power-up run at tt then settled at 49.6 us. Looser tolerances (reltol 3e-4 and 1e-3) still stop at iref, so the sign-off options stay at reltol 1e-4.
 
 Whole-chain operating point at ss
-   At ss the operating point of the whole chain still fails every Newton homotopy and falls back to a transient one, with every extractor node 0.4 to 0.6 V below its level, pair B off and every cell output near vdd. The same deck without the detector and the filter converges at once, and with the exact node voltages of that solution as nodesets the whole chain converges too, but the same nodesets rounded to 10 mV do not (private decks, duty at ss, 20 mV offset). Removing the slicer's hysteresis, the detector's transistors, its Cq or its wire loads, gmin of 1e-10, rshunt of 1e9 ohm, KLU and longer iteration limits all left it failing. The whole-chain benches at ss therefore start from a power-up state. This is open and listed.
+   At ss the operating point of the whole chain failed every Newton homotopy and fell back to a transient one, with every extractor node 0.4 to 0.6 V below its level, pair B off and every cell output near vdd, and the duty run at ss then gave no figure. A gmin continuation of the duty deck (a conductance from every node to ground stepped from 1e-3 to 1e-12 S by 0.02 decade, private deck) shows the cause. The extractor elements carry only a few nA at -20 C, so the extractor nodes reach their levels only once gmin is below about 5 nS. There the limiter's outputs fall from vdd to their level within 0.3 decade, with up to 0.23 V between limp and limn, the driver's extractor nodes lag behind, and the slicer, the gate drive and the detector toggle over and back within a few steps. Every homotopy has to cross that step, and whether it does hangs on details: a PMOS and a resistor on a supply of their own, connected to nothing else, made the limiter-with-driver deck fail where it converged without them. The slicer's hysteresis adds a fold to the step, and a detector whose top gates follow gp and gn fails where the same detector with fixed gates converges. Nodesets cannot help, because dynamic gmin stepping discards them, and a linear 4 Mohm rhigh in place of the driver's extractor elements left 6 of 24 cases failing.
+
+   The driver's single-ended stage now takes outp and outn through 2 pF each, its gates sit at the centre of outp and outn through 2 Mohm rhigh, and 4 Mohm from each output sets the centre. At DC the stage is balanced whatever the limiter and the extractor nodes hold, so the slicer and everything behind it stay in the balanced state (slice at 0.09 to 0.15 V, lop high) through the whole homotopy. The hysteresis was there only for the balanced DC input and is removed, since with the coupling it still turned 2 of 24 cases into fallbacks. Over op runs at tt, ss and ff with 0 to +-60 mV at the source, with and without an unrelated block in the deck, all 78 converge by dynamic gmin stepping, where 7 of 8 such ss cases fell back before, and the operating points of every chain bench converge at the three corners (private decks). Duty reads 49.7, 50.0 and 49.5 % at tt, ss and ff, limiter_ac at ss gives 76.0 dB, 3.18 MHz and 4.04 kHz, and the drawn limiter keeps 61.0 dB at ff.
+
+   The stage now slices at the mean of outp - outn instead of at zero, and the input cell clips unevenly once the limiter output carries an offset (the mean sat 0.18 V off the crossing in tt sample 18). Over the 20 mismatch samples every sample at every corner now gives a figure, but duty spreads to 42.8 to 55.1 % at tt (5 outside), 41.7 to 55.6 % at ss (8 outside) and 44.6 to 52.4 % at ff (1 outside), against 47.0 to 53.9 % at tt before. Coupling in front of pair A instead, with pair A's DC level and pair B's gates on one stored mean of limp and limn, kept the old threshold (45.4 to 52.0 % at tt) but failed in 5 or 6 of the 20 ss samples, whether the gates were biased through pseudo-resistors or 4 Mohm rhigh, and a 1 Mohm rhigh loaded limp enough to drop the drawn limiter to 59.8 dB at ff.
+
+   A differential clamp across outp and outn, two diode-connected NMOS of the gain cells' clamp size, now makes the input cell clip evenly. Over the same 20 samples duty reads 43.6 to 54.9 % at tt (1 outside), 43.1 to 59.9 % at ss (3 outside, and sample 8 falls back to a transient operating point and gives no figure) and 44.8 to 57.4 % at ff (2 outside) (signoff sim of duty with 20 samples at each corner, private runs). Samples 15 and 16 miss at every corner, and they are the samples in which the limiter's gain collapses (see gain under mismatch).
 
 Power-up at ss
    From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). The power-up bench runs 300 us.
@@ -127,6 +135,8 @@ Time step failure at node iref
    The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.
 
    In the second circuit the loop is gone and the failures remain, at other times. The sign-off run stopped the discriminator at tt at 68 us and at ff at 232 us and the extractor at tt at 114 us, every time at iref. The 290 ohm rppd from the pin to vbn carries no current there, so the kit's resistor model sits at 0 V. With an ideal 290 ohm in its place the extractor at tt ran to its end, and so it did with the diode moved to the vbn side, where the pin current flows through the rppd, and two tt discriminator carriers also ran through (private runs). The same extractor run without its 20 mV driver source still stopped at iref at 2.3 us, so the resistor is not the whole cause, and the change was not taken into the circuit before a whole sign-off run could judge it.
+
+   The stops come from the slicer's hysteresis. A stopped run repeats at the same time when its deck is run again, and the solutions saved up to each stop show the slicer in mid-switch, with slice rising and sgla falling. Two reproduced stops were taken apart in private copies of the sign-off decks at tt: the discriminator's +3 kHz carrier at 144.2 us and the deviation's +10 kHz carrier at 142.0 us. Both ran to their end once xsh1 and xsh2 were taken out, and nothing else was changed. Changes at the pin only moved the stops. With the diode on the vbn side of the 290 ohm rppd, the discriminator at tt and ff and the extractor at tt ran through and the deviation at tt stopped. With the pin and vbn joined into one net, the deviation and the extractor ran through and the discriminator at tt stopped. The trapezoidal method ran the tt discriminator through and stopped the tt extractor at 23 us. The pin keeps its 290 ohm rppd and the method stays gear. The hysteresis is gone (see whole-chain operating point at ss), and in the whole sign-off run that followed no transient stopped.
 
 Layout
 ------

@@ -142,7 +142,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V1
      - The cross-coupled pair on each cell's outputs acts at DC, so at -20 C the whole chain's operating point fails Newton and falls back to a transient one with the extractors uncharged.
      - high
-     - Cross pair removed, cascode added. The limiter alone now converges at every corner, but the whole chain at ss still fails Newton (see the design notes, whole-chain operating point at ss), so every whole-chain ss row is open.
+     - Fixed. The cross pair is gone and each cell has a cascode. The whole chain at ss still failed Newton until the driver's single-ended stage was coupled and its slicer lost its hysteresis (design notes, whole-chain operating point at ss). Every operating point of the sign-off run now converges at tt, ss and ff, except duty's ss sample 8.
      - limiter_ac and duty at ss
    * - V2
      - With mismatch a cell latches on the same positive feedback (one lower corner of 411 kHz).
@@ -157,7 +157,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V4
      - The reference loop stops the long ss transients and the 4 ms fsk2 record with a time step too small at iref.
      - high
-     - Partly fixed. The mirrors are open, the benches load the iref pin with 2 pF, and fsk2 at tt runs to its end with 0 bit errors. The discriminator at tt and ff and the extractor at tt still stop with a time step too small at iref, so the cause is still open.
+     - Fixed. The mirrors are open and the benches load the iref pin with 2 pF. The stops that remained came from the slicer's hysteresis, not from the reference: two reproduced stops ran through once it was taken out, and it is gone from the driver (design notes, time step failure at node iref).
      - fsk2, extractor, powerup
    * - V5
      - The vpr replica's follower sits at another body bias, so the element spans 3.9 to 11 Mohm.
@@ -167,12 +167,12 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V6
      - The extractor bench runs 120 us, while strong-carrier pumping acts over milliseconds.
      - medium
-     - Added as a bench outside CI, extractor_long (2 ms at 100 mV peak), run by `make extractor-settling`. Not yet run on the second circuit.
+     - Added as a bench outside CI, extractor_long (2 ms at 100 mV peak), run by `make extractor-settling`. The stored levels settle within 1.1 mV of their inputs at every corner (Corner records, extractor settling).
      - extractor_long
    * - V7
      - fsk2 takes about 1,870 s of CPU and sets CI's wall time.
      - medium
-     - Lead-in cut to 125 us (3.875 ms record). Looser tolerances stop at iref, so the options stay. Bench times are recorded from the CI run.
+     - Lead-in cut to 125 us (3.875 ms record). With the slicer's hysteresis gone the record takes 1,427 s, against 1,911 s before. The options stay at reltol 1e-4, and the bench times are recorded from a whole sign-off run.
      - doc/bench_times.rst
    * - V8
      - The five-transistor OTA's gain of about 0.93 costs about 6.5 % of kd.
@@ -229,7 +229,7 @@ The second circuit departs from the revised plan in the output sources, the shor
    * - D4
      - The 1:4 vcm replica's small devices give vcm a random error of about 56 mV (one sigma), which sets cell 1's input level.
      - medium
-     - Open. A replica of larger devices or at 1:1 is the proposed fix.
+     - Open. Private limiter_ac runs over the 20 samples measured 30 mV (one sigma) at tt. A replica three times larger gave 25 mV and left the gain spread unchanged, so vcm is not the main cause of the spread (design notes, gain under mismatch).
      - limiter_ac with mismatch samples
    * - D5
      - In limiting the tail follows the high input, and the differential clamp does not keep the steered side's summing node above pair B's saturation, so margin_mv is near zero at tt.
@@ -239,10 +239,27 @@ The second circuit departs from the revised plan in the output sources, the shor
    * - D6
      - The ac benches put a 20 mV ideal source between the limiter and the driver, which the specification forbids, and the driver's extractor cancels most of it.
      - medium
-     - Fixed in limiter_ac and limiter_drawn, whose operating points converge at every corner without it once the driver has its bias filter. The extractor bench still has one such source at each driver, because without it the ss operating point fell back to a transient one (private run). Open there.
-     - limiter_ac, limiter_drawn
+     - Fixed. limiter_ac and limiter_drawn lost theirs once the driver had its bias filter, and the extractor bench lost its two once the driver's single-ended stage was coupled. Its operating points now converge at every corner, and it reads a shift of 8.9, 21.7 and 1.5 mV and a margin of 39.7, 74.0 and 5.3 mV at tt, ss and ff.
+     - limiter_ac, limiter_drawn, extractor
    * - D7
      - The comments gave the cascode-gate diode's density ratio as 110 (it is about 30) and the driver's bias filter as 80 kHz (it is 40 kHz).
      - low
      - Both comments corrected. Pair A's drain-source voltage is 0.11 to 0.13 V at every corner in limiter_ac.
      - limiter_ac (cellN_vds_a_v)
+
+The third change replaces the slicer's hysteresis with a coupled single-ended stage in the driver and adds a differential clamp across the driver's input cell. It was read by one reviewer who had only the requirements and a description of the changed driver, by hand calculation and with small decks of generic devices. The reading came after the change had been simulated. Its one case is E1. The reviewer also worked the duty cycle under the coupling's mean slicing, the 2-FSK and 4-FSK records through the 40 kHz high-pass, the clamp's offset and noise, the loading of outp and outn, rhigh leakage, power-up and the supply current, and found no fault there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, and its state
+     - Test or run
+   * - E1
+     - The coupling holds the single-ended stage at zero input at DC, which is the slicer's trip point. The stage pair's offset (3.9 mV, one sigma) then decides the state of lop, lon, gp and gn with no carrier, and in about 5 % of samples the first inverter rests mid-rail and draws crowbar current.
+     - medium
+     - Open. The proposed fix, a 2:1 stage pair that puts the trip 23 mV off zero, was tried on duty at ss with 20 samples: sample 8 then gave a figure, but sample 1 moved to 65.9 % and sample 17 to 59.6 %, because in the samples where the limiter's gain collapses the stage sees a small swing and the fixed offset skews it. The nominal slicer rests at 0.09 to 0.15 V at zero input (private op runs), and the fix waits for the limiter's gain spread to be mended.
+     - duty with 20 samples at each corner, the operating point of every bench

@@ -1,0 +1,38 @@
+Corner records
+==============
+
+These runs are made outside CI, on the schematic of every block with its estimated wire loads. Each was made once with signoff sim on the circuit and benches of the commit that adds this record, with no mismatch.
+
+Crossings
+---------
+
+`make crossings` runs the shortest bench of each block where process, temperature, supply and passives cross. ss_hot is the ss process at 70 C and 1.14 V with the worst-case passives, ff_low is the ff process at 70 C and 1.14 V with the best-case passives, and tt_wcs and tt_bcs are typical transistors at 27 C and 1.2 V against the worst-case and best-case passives. sf and fs are the skewed processes at 27 C and 1.2 V with typical passives, run on limiter_ac alone.
+
+=================  ========  ========  ========  ========  =========  =========  ========
+Corner             lim_gain  fhigh     flow      duty      demod_kd   linearity  buffer_pm
+                   (dB)      (MHz)     (kHz)     (%)       (mV/kHz)   (%)        (deg)
+=================  ========  ========  ========  ========  =========  =========  ========
+ss_hot             68.44     3.41      4.08      50.06     16.30      1.51       94.17
+ff_low             61.42     4.43      10.14     49.64     13.28      1.40       93.93
+tt_wcs             72.88     3.29      4.51      49.85     16.26      1.51       93.71
+tt_bcs             68.69     4.01      6.24      49.77     13.16      1.39       93.71
+sf                 70.77     3.62      6.16
+fs                 71.27     3.61      4.51
+=================  ========  ========  ========  ========  =========  =========  ========
+
+Every block works at every crossing, and every row run there is met. The limiter's gain at ff_low is the lowest of all corners, 61.42 dB against 64.03 dB at ff, because the lower supply takes cascode room from each cell. The drawn limiter loses about 3 dB to its wiring at ff (limiter_drawn gives 61.06 dB against 64.03 dB on the schematic), so the extracted limiter would fall below 60 dB at ff_low. This stands on signoff/pending as the item crossings.
+
+Extractor settling
+------------------
+
+`make extractor-settling` runs extractor_long: the limiter and the driver under a 100 mV peak carrier for 2 ms from the operating point. Each stored level is compared with the mean of its input over two windows of 91 periods (1.6 to 1.8 ms and 1.8 to 2.0 ms). The settled shift is the largest difference in the second window, and the drift is the largest change of any difference between the windows.
+
+======  ===================  ==========  ============
+Corner  Settled shift (mV)   Drift (uV)  CPU time (s)
+======  ===================  ==========  ============
+tt      1.05                 4.6         750
+ss      0.90                 13.0        809
+ff      0.65                 2.3         733
+======  ===================  ==========  ============
+
+The stored levels have settled within 1.1 mV of their inputs at every corner, well inside the 30 mV of extractor_shift. The 120 us extractor bench in CI reads 8.9, 21.7 and 1.5 mV at tt, ss and ff, more than the settled shift at every corner.

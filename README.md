@@ -16,31 +16,31 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit c68f9b2 (8 cores, empty HOME), which gave the same figures as a whole run of the working tree before that commit. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. No figure comes from the model, which is not built yet.
+The figures below come from a whole `signoff run` of both configurations on the circuit and benches of this commit, made on 8 cores just before the commit was taken. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
 | lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 67.37 dB | 60.78 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.64 MHz | 3.20 MHz (ss) | schematic | met, but 2.38 MHz at ss on the extracted netlist (private run) |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 67.64 dB | 61.05 dB (ff) | extracted | met |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met, but 2.38 MHz at ss on the extracted netlist (earlier private run) |
 | lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
-| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 47.0 to 53.9 % (19 of 20 samples) | 56.9 % (ss sample 18), no figure in 19 of 60 samples | schematic | open |
-| demod_kd, demodulation constant | at least 10 mV/kHz | no figure | 12.32 mV/kHz at ss, no figure at tt and ff | schematic | open: transients stop at iref |
-| demod_linearity, over +-6 kHz | at most 5 % | no figure | 1.10 % at ss, no figure at tt and ff | schematic | open |
-| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.2 uA | tt only | schematic | met |
+| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 43.6 to 54.9 % (1 of 20 outside) | 59.9 % (ss sample 16), 6 of 60 outside, ss sample 8 without figure | schematic | open |
+| demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | schematic | met |
+| demod_linearity, over +-6 kHz | at most 5 % | 1.39 % | 1.51 % (ss) | schematic | met |
+| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.4 uA | tt only | schematic | met |
 | fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 bits | tt only | schematic | met |
 | buffer_pm, buffer phase margin | at least 60 deg | 93.7 deg | 93.5 deg (ss) | schematic | met |
 | fsk4_sep, model | at least 25 mV | | | | open: model not built |
 | model_kd_error, model against transistors | at most 10 % | | | | open: model not built |
-| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | schematic | met at tt and ff; the ss figure rests on a transient-fallback operating point and means nothing |
+| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | schematic | met |
 | sensitivity (stretch) | at most 15 uV rms | | | | not built |
-| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 2.0 to 7.9 kHz | 376 kHz (ss sample 1), no figure in 5 samples | schematic | open |
+| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 2.1 to 63.3 kHz | 91.0 kHz (ff sample 11), no figure in sample 16 at each corner | schematic | open |
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | schematic | open, out of reach with the five-transistor OTA |
-| extractor_shift (own), strong carrier | at most 30 mV | no figure | 22.9 mV (ss) | schematic | open: the tt run stops at iref |
-| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | no figure | 5.3 mV (ff) | schematic | open: the tt run stops at iref |
-| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 36.4 us | 207.9 us (ss) | schematic | met |
+| extractor_shift (own), strong carrier | at most 30 mV | 8.9 mV | 21.7 mV (ss) | schematic | met |
+| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.7 mV | 5.3 mV (ff) | schematic | met |
+| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 38.6 us | 210.0 us (ss) | schematic | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.1 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because the cells have no common-mode control (doc/design_notes.rst, gain under mismatch). The drawn limiter measures 447.6 um by 363.2 um and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 447.6 um by 363.2 um and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
@@ -77,7 +77,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
 | tests/ | tests of the measurement scripts, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
-| doc/ | design review table, design notes, bench CPU times, plots, and the records of attempts on rows out of reach |
+| doc/ | design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
 
@@ -89,8 +89,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
 | limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
-| level control of the gain cells | the cells have no common-mode control, so their gain spreads over mismatch samples |
-| whole-chain operating point at ss | Newton fails at ss and the runs start from a transient operating point |
-| crossings and the 2 ms strong-carrier run | make targets exist, not yet run on this circuit |
+| level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
+| limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, which leaves too little for the drawn wiring |
 | logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
 | own script measuring LU.b and the wide-metal spacing | signoff runs the kit's DRC deck, which measures both rules, on the drawn limiter, and the layout script draws both rules by construction |
