@@ -234,7 +234,7 @@ The second circuit departs from the revised plan in the output sources, the shor
    * - D5
      - In limiting the tail follows the high input, and the differential clamp does not keep the steered side's summing node above pair B's saturation, so margin_mv is near zero at tt.
      - medium
-     - Checked by simulation where it ran: extractor margin_mv is 74.0 mV at ss and 5.3 mV at ff under the 100 mV carrier (the tt run stops at iref), so the margin holds but is thin at ff. A floor clamp on each side is the proposed fix.
+     - Checked by simulation where it ran: extractor margin_mv is 39.7, 74.0 and 5.3 mV at tt, ss and ff under the 100 mV carrier, so the margin holds but is thin at ff. A floor clamp on each side is the proposed fix.
      - extractor at every corner
    * - D6
      - The ac benches put a 20 mV ideal source between the limiter and the driver, which the specification forbids, and the driver's extractor cancels most of it.
