@@ -2,11 +2,18 @@
 
 * bias isolation
 * The slicer and the inverters couple the carrier into the gates on vbn and
-* vbp, which the gain cells share. A 40 kHz low-pass in each line keeps it out.
-xrin vbn vbnf vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
-xcin vbnf vss cap_cmim w=51.6u l=51.6u  ; 4 pF
-xrip vbp vbpf vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
-xcip vbpf vdd cap_cmim w=51.6u l=51.6u  ; 4 pF to vdd, as vbp is referred to it
+* vbp, which the gain cells share, and a mismatched cell turns it into
+* differential signal. With one 40 kHz section in each line this closed a loop
+* around the limiter in some mismatch samples (fhigh down to 0.6 MHz), so each
+* line has two.
+xrin1 vbn vbnm vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+xcin1 vbnm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
+xrin vbnm vbnf vss rhigh w=0.5u l=338u  ; matches xrin1
+xcin vbnf vss cap_cmim w=51.6u l=51.6u  ; matches xcin1
+xrip1 vbp vbpm vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+xcip1 vbpm vdd cap_cmim w=51.6u l=51.6u  ; 4 pF to vdd, as vbp is referred to it
+xrip vbpm vbpf vss rhigh w=0.5u l=338u  ; matches xrip1
+xcip vbpf vdd cap_cmim w=51.6u l=51.6u  ; matches xcip1
 
 * input cell, pair a
 xma1 outn inp taila vss sg13_lv_nmos w=8u l=1u ng=2  ; weak inversion at 2 uA, area for offset

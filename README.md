@@ -16,7 +16,7 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from a whole `signoff run` of both configurations on the circuit and benches of this commit, made on 8 cores just before the commit was taken. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
+The figures below come from a whole `signoff run` of both configurations on the circuit and benches of commit a1a2e7e, made on 8 cores, and the CI run of that commit on a clean clone gave the same figures. The driver has since gained a second bias filter section, whose effect on the mismatch samples is in the design notes (carrier on the shared bias lines). The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
