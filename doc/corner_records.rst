@@ -1,7 +1,7 @@
 Corner records
 ==============
 
-These runs are made outside CI, on the schematic of every block with its estimated wire loads. Each was made once with signoff sim on the circuit and benches of the commit that adds this record, with no mismatch.
+These runs are made outside CI, on the schematic of every block with its estimated wire loads. Each was made once with signoff sim on commit 7ae20ac, with no mismatch.
 
 Crossings
 ---------
@@ -12,15 +12,15 @@ Crossings
 Corner             lim_gain  fhigh     flow      duty      demod_kd   linearity  buffer_pm
                    (dB)      (MHz)     (kHz)     (%)       (mV/kHz)   (%)        (deg)
 =================  ========  ========  ========  ========  =========  =========  ========
-ss_hot             68.44     3.41      4.08      50.06     16.30      1.51       94.17
-ff_low             61.42     4.43      10.14     49.64     13.28      1.40       93.93
+ss_hot             68.44     3.41      4.08      50.07     16.29      1.51       94.17
+ff_low             61.42     4.43      10.14     49.61     13.28      1.39       93.93
 tt_wcs             72.88     3.29      4.51      49.85     16.26      1.51       93.71
-tt_bcs             68.69     4.01      6.24      49.77     13.16      1.39       93.71
+tt_bcs             68.69     4.01      6.24      49.78     13.16      1.39       93.71
 sf                 70.77     3.62      6.16
 fs                 71.27     3.61      4.51
 =================  ========  ========  ========  ========  =========  =========  ========
 
-Every block works at every crossing, and every row run there is met. The limiter's gain at ff_low is the lowest of all corners, 61.42 dB against 64.03 dB at ff, because the lower supply takes cascode room from each cell. The drawn limiter loses about 3 dB to its wiring at ff (limiter_drawn gives 61.06 dB against 64.03 dB on the schematic), so the extracted limiter would fall below 60 dB at ff_low. This stands on signoff/pending as the item crossings.
+Every block works at every crossing, and every row run there is met. The limiter's gain at ff_low is the lowest of all corners, 61.42 dB against 64.03 dB at ff, because the lower supply takes cascode room from each cell, and it is below the 64 dB that the schematic is to hold at every corner. The drawn limiter gives 64.07 dB at ff in limiter_drawn, the same as the schematic, so the extracted limiter is expected near 61 dB at ff_low, inside lim_gain but without margin. It was not simulated there. This stands on signoff/pending as the item crossings.
 
 Extractor settling
 ------------------
@@ -30,9 +30,9 @@ Extractor settling
 ======  ===================  ==========  ============
 Corner  Settled shift (mV)   Drift (uV)  CPU time (s)
 ======  ===================  ==========  ============
-tt      1.05                 4.6         750
-ss      0.90                 13.0        809
-ff      0.65                 2.3         733
+tt      1.05                 3.3         846
+ss      0.91                 1.2         901
+ff      0.65                 2.6         821
 ======  ===================  ==========  ============
 
 The stored levels have settled within 1.1 mV of their inputs at every corner, well inside the 30 mV of extractor_shift. The 120 us extractor bench in CI reads 8.9, 21.7 and 1.5 mV at tt, ss and ff, more than the settled shift at every corner.

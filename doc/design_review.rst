@@ -152,7 +152,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V3
      - 60.6 dB at ff, 70 C and 1.14 V on the schematic leaves nothing for extraction.
      - high
-     - Improved, not met: 64.0 dB at ff and 61.4 dB at the crossing on the schematic. The extracted limiter gives 61.3 dB at ff.
+     - Improved, not met: 64.0 dB at ff and 61.4 dB at the crossing on the schematic. The extracted limiter gives 64.1 dB at ff, now that the driver's bias lines have two filter sections.
      - limiter_ac, limiter_drawn, the crossing run
    * - V4
      - The reference loop stops the long ss transients and the 4 ms fsk2 record with a time step too small at iref.
@@ -172,7 +172,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V7
      - fsk2 takes about 1,870 s of CPU and sets CI's wall time.
      - medium
-     - Lead-in cut to 125 us (3.875 ms record). With the slicer's hysteresis gone the record takes 1,427 s, against 1,911 s before. The options stay at reltol 1e-4, and the bench times are recorded from a whole sign-off run.
+     - Lead-in cut to 125 us (3.875 ms record). With the slicer's hysteresis gone the record takes 1,466 s in CI, against 1,911 s before. The options stay at reltol 1e-4, and the bench times are recorded from a whole sign-off run.
      - doc/bench_times.rst
    * - V8
      - The five-transistor OTA's gain of about 0.93 costs about 6.5 % of kd.

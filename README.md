@@ -16,17 +16,17 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from a whole `signoff run` of both configurations on the circuit and benches of commit a1a2e7e, made on 8 cores, and the CI run of that commit on a clean clone gave the same figures. The driver has since gained a second bias filter section, whose effect on the mismatch samples is in the design notes (carrier on the shared bias lines). The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit 7ae20ac (8 cores, empty HOME). The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
 | lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 67.64 dB | 61.05 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met, but 2.38 MHz at ss on the extracted netlist (earlier private run) |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 71.02 dB | 64.07 dB (ff) | extracted | met |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met, but 2.38 MHz at ss on the extracted netlist (private run before the driver's second bias filter section) |
 | lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
-| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 43.6 to 54.9 % (1 of 20 outside) | 59.9 % (ss sample 16), 6 of 60 outside, ss sample 8 without figure | schematic | open |
+| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 45.6 to 52.4 % (all 20 met) | 43.7 % (ss sample 18 and ff sample 16), ss samples 6, 10, 12 and 14 without figure | schematic | open |
 | demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | schematic | met |
-| demod_linearity, over +-6 kHz | at most 5 % | 1.39 % | 1.51 % (ss) | schematic | met |
+| demod_linearity, over +-6 kHz | at most 5 % | 1.40 % | 1.51 % (ss) | schematic | met |
 | supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.4 uA | tt only | schematic | met |
 | fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 bits | tt only | schematic | met |
 | buffer_pm, buffer phase margin | at least 60 deg | 93.7 deg | 93.5 deg (ss) | schematic | met |
@@ -34,11 +34,11 @@ The figures below come from a whole `signoff run` of both configurations on the 
 | model_kd_error, model against transistors | at most 10 % | | | | open: model not built |
 | lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | schematic | met |
 | sensitivity (stretch) | at most 15 uV rms | | | | not built |
-| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 2.1 to 63.3 kHz | 91.0 kHz (ff sample 11), no figure in sample 16 at each corner | schematic | open |
+| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 4.3 to 10.6 kHz | 19.2 kHz (ss sample 8), no figure in sample 16 at each corner | schematic | open |
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | schematic | open, out of reach with the five-transistor OTA |
 | extractor_shift (own), strong carrier | at most 30 mV | 8.9 mV | 21.7 mV (ss) | schematic | met |
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.7 mV | 5.3 mV (ff) | schematic | met |
-| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 38.6 us | 210.0 us (ss) | schematic | met |
+| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 43.0 us | 229.8 us (ss) | schematic | met |
 
 Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 447.6 um by 363.2 um and is shown in doc/plots/fmfsk_limiter_layout.png.
 
@@ -90,6 +90,6 @@ Every item below except the last two also stands on signoff/pending, with its re
 | limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
-| limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, which leaves too little for the drawn wiring |
+| limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
 | logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
 | own script measuring LU.b and the wide-metal spacing | signoff runs the kit's DRC deck, which measures both rules, on the drawn limiter, and the layout script draws both rules by construction |
