@@ -50,7 +50,7 @@ Gain under mismatch
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
 
-   Over the mismatch samples the single section was not enough. With the driver's stage coupled, every limiter_ac sample converged, and four read a lower corner above 20 kHz (30.6 and 63.3 kHz at tt, 29.6 kHz at ss, 91.0 kHz at ff) with an upper corner near 0.6 MHz, the shape of a loop around the limiter. A second 1 Mohm and 4 pF section in each line brought those four to 4.2 to 10.6 kHz, put the upper corner of every sample between 2.62 and 7.03 MHz, and left every nominal figure of limiter_ac unchanged (signoff sim of limiter_ac with 20 samples at each corner, private runs). Duty over the samples moved to 45.6 to 52.4 % at tt and 43.7 to 51.1 % at ff, but at ss four samples now fall back to a transient operating point where one did before. A single 4 Mohm section in place of the two also left four ss samples falling back, other ones, so the ss operating point with mismatch hangs on small details of the deck and is listed. Power-up at ss now settles in 229.8 us (210.0 us with one section). The drawn limiter gained too: limiter_drawn reads 71.0, 76.0 and 64.1 dB at tt, ss and ff against 67.6, 72.3 and 61.1 dB with one section (CI runs of the two commits), so most of what had been taken for the wiring's loss at ff was this loop through the layout's unequal couplings.
+   Over the mismatch samples the single section was not enough. With the driver's stage coupled, every limiter_ac sample converged, and four read a lower corner above 20 kHz (30.6 and 63.3 kHz at tt, 29.6 kHz at ss, 91.0 kHz at ff) with an upper corner near 0.6 MHz, the shape of a loop around the limiter. A second 1 Mohm and 4 pF section in each line brought those four to 4.2 to 10.6 kHz, put the upper corner of every sample between 2.62 and 7.03 MHz, and left every nominal figure of limiter_ac unchanged (signoff sim of limiter_ac with 20 samples at each corner, private runs). Duty over the samples moved to 45.6 to 52.4 % at tt and 43.7 to 51.1 % at ff, but at ss four samples now fall back to a transient operating point where one did before. A single 4 Mohm section in place of the two also left four ss samples falling back, other ones, so the ss operating point with mismatch hangs on small details of the deck and is listed. Power-up at ss now settles in 229.8 us (210.0 us with one section). The drawn limiter gained too: limiter_drawn reads 71.0, 76.0 and 64.1 dB at tt, ss and ff against 67.6, 72.3 and 61.1 dB with one section (CI runs of the two commits), so most of what had been taken for the wiring's loss at ff was this loop through the layout's unequal couplings. The loop had also widened the extracted limiter's band. limiter_ac with the layout key (private runs) reads an upper corner of 1.50, 1.31 and 1.91 MHz at tt, ss and ff with two sections, against 2.54, 2.29 and 3.09 MHz with one, and cell 1's pole at tt falls from 5.0 to 2.7 MHz, so the extracted limiter misses lim_fhigh at every corner. The schematic's upper corner is the same with one or two sections (3.62, 3.17 and 4.32 MHz). The drawn wiring's capacitance on the cell outputs must come down before the layout key goes into the models configuration.
 
 Mirror ratio of wide single-finger devices
    A tail drawn as w=16u with one finger carried 12.5 uA where eight 2 um units gave 8 uA (narrow-width effect in the unit). Every mirror device now uses finger widths equal to its bias unit.

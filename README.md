@@ -22,7 +22,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 |---|---|---|---|---|---|
 | lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
 | lim_gain_drawn, drawn limiter alone | at least 60 dB | 71.02 dB | 64.07 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met, but 2.38 MHz at ss on the extracted netlist (private run before the driver's second bias filter section) |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met on the schematic, but 1.31 to 1.91 MHz on the extracted netlist (private runs), which misses |
 | lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
 | duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 45.6 to 52.4 % (all 20 met) | 43.7 % (ss sample 18 and ff sample 16), ss samples 6, 10, 12 and 14 without figure | schematic | open |
 | demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | schematic | met |
@@ -87,7 +87,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 |---|---|
 | Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
-| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
+| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 1.31 to 1.91 MHz against 2.5 MHz, and the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
