@@ -143,7 +143,7 @@ Time step failure at node iref
 Layout
 ------
 
-The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times. Each transistor group is a row of single-finger devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine on the right of the cell. The extractor capacitors stand in a column beyond the spines. The output sources xmo1 and xmo2 are a pair with their own dummies in the n-well row of the bleed sources. The limiter measures 447.6 um by 363.2 um (162,600 um2) with the w=10u element clamps. `make layout` writes build/fmfsk_limiter.gds in about 1.4 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
+The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times. Each transistor group is a row of single-finger devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The two rows that carry the inputs start at the left, and every other row ends at the right, next to its spines. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies in the n-well row of the bleed sources. The limiter measures 315.1 um by 487.7 um (signoff's area figure is 153,780 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
 
 The device sizes are one table at the top of the script. Finger count, finger width and length of every group and the segment count of every resistor follow from it. Before drawing, the script compares the table with w, l and ng in cells/fmfsk_limiter.sp, cells/fmfsk_gain_cell.sp and cells/fmfsk_pseudo_res.sp and stops with a list of the differences, because LVS does not compare resistor lengths. A resized device therefore takes two edits, its netlist line and its table entry.
 
@@ -173,3 +173,6 @@ Drawn gain against the schematic
 
 Whole-chain run time with the extracted limiter
    With the limiter's layout key in the models configuration, every whole-chain transient simulates the extracted limiter, whose 110 resistor segments each carry the r3_cmc model's internal nodes and whose wiring adds some 400 capacitors. The duty run at tt took 55 s of CPU for 40 us, about 1.3 s per microsecond against the 0.40 to 0.47 s measured on the schematic chain in fsk2 and discriminator runs at tt, the discriminator at tt took about 25 minutes, and the fsk2 record did not finish within signoff's 30 minutes. The models configuration therefore has no layout key yet, so its limiter rows are judged on the schematic, and the drawn limiter is judged in its own configuration (DRC, LVS and the extracted gain on limiter_drawn). Longer resistor segments and fewer wiring nodes must come first.
+
+Wiring capacitance on the cell outputs
+   The first drawing gave each cell output 127 fF of wiring capacitance (Magic's extraction, cell 1's negative output), and the extracted limiter's cell poles fell to 2.7 to 4.4 MHz at tt against 7.6 MHz on the schematic. The largest part was 40 fF between the two halves of each output, which counts twice for a differential signal, from metal2 tracks on neighbouring levels that ran the full width of their rows to spines on the far side of the extractor capacitors. With every wiring capacitor removed from the extracted netlist, the upper corner returned to 3.72 MHz at tt, and with only those on the signal nets kept it stayed at 2.40 MHz, so the loss belongs to the signal wiring (private limiter_ac runs with the layout key). The rows now end next to their spines, the two halves of a differential net never take neighbouring track levels, the spines and signal buses are spaced at 1.4 and 1.6 um, the input spines stand left of the rows, and the capacitors moved above the rows. Cell 1's negative output now carries 39 fF, 4.6 fF of it to the positive output, and the upper corner of the extracted limiter is 2.81, 2.46 and 3.39 MHz at tt, ss and ff (limiter_ac with the layout key, private runs on the committed script), against 3.62, 3.17 and 4.32 MHz on the schematic. lim_fhigh at ss therefore still misses by 2 %. Shorter load segments (18 of 22.4 um in place of 4 of 101 um) took 4 fF of wiring off each output but lowered the upper corner to 2.75 and 2.41 MHz at tt and ss, because every segment adds heads and end capacitance, and rhigh segments of 38 um in place of 50 um changed nothing (2.46 MHz at ss). Both were left out.

@@ -79,7 +79,8 @@ array set segment_max {rppd 110 rhigh 50}
 drc off
 units microns
 set track_pitch 0.7
-set spine_pitch 0.8
+set spine_pitch 1.4
+set bus_pitch 1.6
 
 # geometry helpers
 
@@ -213,8 +214,18 @@ proc interleave {a na b nb} {
     return $order
 }
 
+# the two halves of a differential net, such as outp and outn
+proc partners {a b} {
+    expr {[string range $a 0 end-1] eq [string range $b 0 end-1]
+        && [lsort [list [string index $a end] [string index $b end]]] eq {n p}}
+}
+
+# Tracks of a row's nets on as few levels as can hold them. Two halves of a
+# differential net never lie on neighbouring levels: the coupling between them
+# counts twice for a differential signal, so an empty level goes between.
 proc assign_levels {spans} {
     set levels {}
+    set occupants {}
     set result [dict create]
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net xmin xmax
@@ -228,20 +239,61 @@ proc assign_levels {spans} {
         if {$placed < 0} {
             set placed [llength $levels]
             lappend levels $xmax
+            lappend occupants [list $net]
         } else {
             lset levels $placed $xmax
+            lset occupants $placed [concat [lindex $occupants $placed] $net]
         }
         dict set result $net $placed
     }
-    return [list [llength $levels] $result]
+    set position {}
+    set next 0
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        if {$k > 0} {
+            foreach a [lindex $occupants [expr {$k - 1}]] {
+                foreach b [lindex $occupants $k] {
+                    if {[partners $a $b]} {set gap 1}
+                }
+            }
+            if {[info exists gap]} {
+                incr next
+                unset gap
+            }
+        }
+        lappend position $next
+        incr next
+    }
+    dict for {net k} $result {
+        dict set result $net [lindex $position $k]
+    }
+    return [list $next $result]
 }
 
 proc is_local {net} {string match _* $net}
 
-# items: {instance kind params nets dummy}
-proc draw_row {y0 items bar {well ""}} {
-    global track_pitch global_tracks bars
+# nets whose spines lie left of the rows
+set left_nets {inp vbn inn}
+
+# width of a row of devices placed from x = 0
+proc row_width {items} {
     set x 0.0
+    set first 1
+    foreach item $items {
+        lassign $item instance kind params
+        lassign [dict get [device_cell $kind $params] bbox] x1 y1 x2 y2
+        if {!$first} {set x [expr {$x + ($kind in {nmos pmos} ? 0.6 : 1.2)}]}
+        set x [expr {$x + $x2 - $x1}]
+        set first 0
+    }
+    return $x
+}
+
+# items: {instance kind params nets dummy}
+# The row starts at x0; rows are aligned on the right, next to the spines, so
+# that the tracks of nets leaving the row run no further than their devices.
+proc draw_row {y0 items bar {well ""} {x0 0.0}} {
+    global track_pitch global_tracks bars left_nets
+    set x $x0
     set placed {}
     set bottom 1e9
     set top -1e9
@@ -281,7 +333,11 @@ proc draw_row {y0 items bar {well ""}} {
         foreach key [array names span $direction,*] {
             set net [lindex [split $key ,] 1]
             lassign $span($key) xmin xmax
-            if {![is_local $net]} {set xmax 1e9}
+            if {$net in $left_nets} {
+                set xmin -1e9
+            } elseif {![is_local $net]} {
+                set xmax 1e9
+            }
             lappend list [list $net $xmin $xmax]
         }
         lassign [assign_levels $list] count($direction) level($direction)
@@ -338,7 +394,7 @@ proc draw_row {y0 items bar {well ""}} {
         if {[is_local $net]} {
             hwire metal2 $track($key) $xmin $xmax
         } else {
-            lappend global_tracks [list $net $track($key) $xmin]
+            lappend global_tracks [list $net $track($key) $xmin $xmax]
         }
     }
 
@@ -346,26 +402,20 @@ proc draw_row {y0 items bar {well ""}} {
     if {$bar ne ""} {
         set tap [expr {$well eq "" ? "ptap" : "ntap"}]
         if {$well ne ""} {
-            rect nwell -1.0 [expr {$y0 - 0.5}] [expr {$right + 1.0}] [expr {$device_y + $top + 0.4}]
+            rect nwell [expr {$x0 - 1.0}] [expr {$y0 - 0.5}] [expr {$right + 1.0}] [expr {$device_y + $top + 0.4}]
         }
-        rect $tap -0.5 [expr {$bar_y - 0.25}] [expr {$right + 0.5}] [expr {$bar_y + 0.25}]
-        hwire metal1 $bar_y -0.35 [expr {$right + 0.35}]
-        rect ${tap}c -0.35 [expr {$bar_y - 0.08}] [expr {$right + 0.35}] [expr {$bar_y + 0.08}]
+        rect $tap [expr {$x0 - 0.5}] [expr {$bar_y - 0.25}] [expr {$right + 0.5}] [expr {$bar_y + 0.25}]
+        hwire metal1 $bar_y [expr {$x0 - 0.35}] [expr {$right + 0.35}]
+        rect ${tap}c [expr {$x0 - 0.35}] [expr {$bar_y - 0.08}] [expr {$right + 0.35}] [expr {$bar_y + 0.08}]
         lappend bars [list $bar $bar_y $right]
     }
     return [list $row_top $right]
 }
 
-# spines on the right of a cell, one per net, ports reach down to the cell's foot
-proc draw_spines {x0 order ports foot} {
-    global global_tracks bars cap_links spine_pitch
-    set spine_x [dict create]
-    set k 0
-    foreach net $order {
-        dict set spine_x $net [expr {$x0 + $k * $spine_pitch}]
-        incr k
-    }
-    foreach net $order {
+# spines beside a cell, one per net, ports reach down to the cell's foot
+proc draw_spines {spine_x ports foot} {
+    global global_tracks bars cap_links
+    dict for {net x} $spine_x {
         set low 1e9
         set high -1e9
         if {$net in $ports} {set low $foot}
@@ -381,9 +431,9 @@ proc draw_spines {x0 order ports foot} {
         vwire metal3 [dict get $spine_x $net] $low $high
     }
     foreach track $global_tracks {
-        lassign $track net y xmin
+        lassign $track net y xmin xmax
         set x [dict get $spine_x $net]
-        hwire metal2 $y $xmin $x
+        hwire metal2 $y [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]
         stack $x $y 2 3
     }
     foreach bar $bars {
@@ -475,29 +525,32 @@ proc resistor_pair {kind key a first_a last_a b first_b last_b} {
 # gain cell
 
 proc gain_cell {name} {
-    global global_tracks bars cap_links current_cell size spine_pitch
+    global global_tracks bars cap_links current_cell size spine_pitch left_nets
     set global_tracks {}
     set bars {}
     set cap_links {}
     cellname create $name
     load $name
     set current_cell $name
-    set rows {}
 
-    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn]]
+    # The rows that carry the inputs and outputs lie next to the cell's foot,
+    # and the rows that carry only the sources, tails and extractor above
+    # them.
+    set rows {}
+    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left]
     lappend rows [list vss [concat \
         [mos_group nmos xm1 {D sumn G inp S taila} xm2 {D sump G inn S taila} vss] \
-        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss]]]
-    lappend rows [list vss [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]
-    lappend rows [list vss [concat \
-        [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
-        [mos xmg2 nmos {D vcg G vcg S taila}]]]
+        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss]] "" left]
     lappend rows [list vss [concat [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]]]
     lappend rows [list vdd [concat \
         [mos_group pmos xm7 {D sump G vbp S vdd} xm8 {D sumn G vbp S vdd} vdd] \
         [mos_group pmos xmo1 {D outp G vbp S vdd} xmo2 {D outn G vbp S vdd} vdd] \
         [mos xmg1 pmos {D vcg G vbp S vdd}]] well]
     lappend rows [list "" [resistor_pair rppd xrp xrp vdd outp xrn vdd outn]]
+    lappend rows [list vss [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]
+    lappend rows [list vss [concat \
+        [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
+        [mos xmg2 nmos {D vcg G vcg S taila}]]]
 
     # pseudo-resistor elements, one per side
     lappend rows [list vss [concat \
@@ -514,31 +567,60 @@ proc gain_cell {name} {
         lappend rows [list $b [mos xcl2 pmos [list D f$side G f$side S $b] xcl2_$side] well]
     }
 
-    set y 0.0
+    # Rows that carry the inputs start at the left, next to the input spines.
+    # The others end at the right, next to the output spines, so that every
+    # track runs only as far as it must.
     set width 0.0
     foreach row $rows {
-        lassign $row bar items well
-        lassign [draw_row $y $items $bar $well] top right
+        set width [expr {max($width, [row_width [lindex $row 1]])}]
+    }
+    set y 0.0
+    foreach row $rows {
+        lassign $row bar items well side
+        set x0 [expr {$side eq "left" ? 0.0 : [snap [expr {$width - [row_width $items]}]]}]
+        lassign [draw_row $y $items $bar $well $x0] top right
         set y [expr {$top + 3.0}]
-        set width [expr {max($width, $right)}]
     }
 
-    # a quiet net between the two halves of every differential spine pair
-    set order {inp vbn inn outp vdd outn sump vcg sumn extp vss extn fp vbp fn gp vpr gn cp tailb cn taila}
-    set spine_start [expr {$width + 2.0}]
+    # The inputs have their spines left of the rows and the outputs right of
+    # them, so the wires between cells are short. A quiet net lies between the
+    # two halves of every differential pair, and inputs and outputs never lie
+    # side by side, because a coupling from inn to outp is multiplied by the
+    # cell's gain and loads the stage before.
+    set spine_x [dict create]
+    set k 0
+    foreach net [lreverse $left_nets] {
+        dict set spine_x $net [expr {-2.0 - $k * $spine_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net {outp vdd outn vss sump vcg sumn extp vpr extn fp vbp fn gp taila gn cp tailb cn} {
+        dict set spine_x $net [expr {$width + 2.0 + $k * $spine_pitch}]
+        incr k
+    }
 
-    # extractor capacitors in a column right of the spines
-    set tap_x [expr {$spine_start + [llength $order] * $spine_pitch + 2.0}]
-    set y 0.0
-    foreach {instance key top} {xcep xcep extp xcen xcen extn xcf_p xcf fp xcf_n xcf fn} {
-        set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
-        set half [expr {[dict get $info side] / 2.0 + 0.6}]
-        draw_cap $instance $info [expr {$tap_x + 2.5 + $half}] [expr {$y + $half}] $top vss
-        set y [expr {$y + 2 * $half + 4.0}]
+    # extractor capacitors above the rows, two to a line
+    set y [expr {$y + 2.0}]
+    foreach line {{xcep xcep extp xcf_p xcf fp} {xcen xcen extn xcf_n xcf fn}} {
+        set x 0.0
+        set tallest 0.0
+        foreach {instance key top} $line {
+            set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
+            set half [expr {[dict get $info side] / 2.0 + 0.6}]
+            set tallest [expr {max($tallest, $half)}]
+        }
+        foreach {instance key top} $line {
+            set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
+            set half [expr {[dict get $info side] / 2.0 + 0.6}]
+            set x [expr {$x + 3.6 + $half}]
+            draw_cap $instance $info $x [expr {$y + $tallest}] $top vss
+            set x [expr {$x + $half + 1.0}]
+        }
+        set y [expr {$y + 2 * $tallest + 4.0}]
     }
 
     set ports {inp inn outp outn vdd vss vbn vbp vpr}
-    set spine_x [draw_spines $spine_start $order $ports -1.0]
+    draw_spines $spine_x $ports -1.0
     foreach net $ports {
         label_at $net metal3 [dict get $spine_x $net] -1.0
     }
@@ -548,7 +630,7 @@ proc gain_cell {name} {
 # limiter
 
 proc limiter {} {
-    global size current_cell
+    global size current_cell bus_pitch
     set spine_x [gain_cell fmfsk_gain_cell]
     load fmfsk_gain_cell
     select top cell
@@ -573,14 +655,14 @@ proc limiter {} {
     set bus_y [dict create]
     set k 0
     foreach level $levels {
-        dict set bus_y $level [expr {-3.0 - $k * 0.8}]
+        dict set bus_y $level [expr {-3.0 - $k * $bus_pitch}]
         incr k
     }
-    set left_end -4.0
+    set left_end [expr {min(-4.0, [tcl::mathfunc::min {*}[dict values $spine_x]] - 1.0)}]
     set right_end [expr {2 * $pitch + $cell_x2 + 4.0}]
 
     # termination resistors, inputs reach up to their levels
-    set vcm_y [expr {-3.0 - [llength $levels] * 0.8 - 12.0}]
+    set vcm_y [expr {-3.0 - [llength $levels] * $bus_pitch - 12.0}]
     set info [device_cell rppd $size(xrtp)]
     lassign [dict get $info bbox] x1 y1 x2 y2
     set resistor_y [expr {$vcm_y + 1.0 - $y1}]

@@ -21,8 +21,8 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
 | lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 71.02 dB | 64.07 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met on the schematic, but 1.31 to 1.91 MHz on the extracted netlist (private runs), which misses |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 70.93 dB | 63.95 dB (ff) | extracted | met (signoff run of signoff/fmfsk_limiter.toml on the redrawn limiter, outside CI) |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met on the schematic. On the extracted netlist 2.81 MHz at tt, 2.46 MHz at ss and 3.39 MHz at ff (private runs with the layout key), which misses at ss |
 | lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
 | duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 45.6 to 52.4 % (all 20 met) | 43.7 % (ss sample 18 and ff sample 16), ss samples 6, 10, 12 and 14 without figure | schematic | open |
 | demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | schematic | met |
@@ -40,7 +40,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.7 mV | 5.3 mV (ff) | schematic | met |
 | powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 43.0 us | 229.8 us (ss) | schematic | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 447.6 um by 363.2 um and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 315.1 um by 487.7 um and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
@@ -87,7 +87,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 |---|---|
 | Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
-| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 1.31 to 1.91 MHz against 2.5 MHz, and the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
+| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 2.46 MHz at ss against 2.5 MHz, and the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
