@@ -21,6 +21,9 @@ Pair B in triode and the DC cancellation
 Gain at ff with a resistive load alone
    The cell gain is about gm/Id times the load drop, and at ff (gm/Id near 23, rppd 10 % low) a 0.56 V drop gives at most 21.3 dB before any loss. One PMOS unit on each output (xmo1, xmo2) now carries a quarter of pair A's current past the load, so the load is 206 kohm at a 0.6 V drop. The limiter gives 63.7 dB at ff and 61.1 dB at ff with 1.14 V, where the cascode keeps 70 to 83 mV. The project's 64 dB target is not met at those two points.
 
+Gain at the ff crossing
+   At ff, 70 C and 1.14 V the limiter gives 61.42 dB on the schematic, and the room left to the cascode is bounded by pair B's gate-source voltage, which pair B's drain and the cascode share. A search of the cell's sizes (private decks and signoff sim runs of limiter_ac at ff_low, ff, tt and ss on the schematic) found that moving the split with the diode xmg2 gains about 0.9 dB for every 10 mV, each of which comes out of pair B's margin under the strong carrier, that a longer cascode (l=1u) lowers the gain, and that moving more load current to the output sources buys gain at the cost of the upper corner at ss (xmo1 w=6u with 485 um loads: 64.31 dB at the crossing, 2.67 MHz at ss). The best variant shortened pair A to l=0.35u, pair B to l=0.18u and the diode to l=0.9u, with the vcm replica following, and took xmo1 to w=5u with 440 um loads. It read 64.52, 66.32, 71.90 and 77.43 dB at the crossing, ff, tt and ss, with an upper corner of 4.13, 3.53 and 3.07 MHz at ff, tt and ss, but pair B's gm fell 6 % below pair A's, the cell's DC gain rose from 0.67 to 1.28 at tt, and the strong-carrier shift at ss rose from 21.7 to 32.8 mV, beyond the 30 mV of extractor_shift. It was not taken in, and the crossing stays listed with 61.42 dB. Bringing pair B's gm back to pair A's at the shorter lengths was not tried.
+
 End capacitance of the pseudo-resistor low-pass
    Raising the rhigh in front of each element from 1 Mohm to 4 Mohm cut its conductance on the cell output from 1.35 uS to 0.34 uS at ff, but the model puts half of the resistor's area on each end, about 64 fF on the cell output, and fhigh fell to 2.7 MHz at ss. The low-pass is now 2 Mohm and 1 pF (32 fF, 0.67 uS), and fhigh is 3.09 MHz at ss.
 
