@@ -175,7 +175,9 @@ Drawn gain against the schematic
    In the limiter_drawn ac analysis, vcm moves by about 54 V and vbn and vbp by about 23 and 28 V per volt of source voltage, so any asymmetry of the layout turns this common-mode response into differential gain. The two signal buses below the cells therefore run between the vdd and vss buses, with the bias buses beyond them, and xmg2 stands in the tail row, away from the output tracks. This took the coupling from the positive and negative cell outputs to vbn from 20 and 6 fF to 8 and 6 fF, and from the negative output to vcg from 15 fF to under 1 fF. The bench reads 48.13 dB at tt and 29.64 dB at ff on the drawn limiter against 49.66 and 30.66 dB on the schematic. With vcm, vbn, vbp and vpr held by 1 F (a private deck) the drawn limiter reads 49.08 and 30.12 dB, and the schematic does not change, which puts the loss that belongs to the layout at about 0.6 dB. The rest comes from smaller unequal couplings in the rows, such as 6.8 fF from the positive output to sump against 2.2 fF from the negative output to sumn.
 
 Whole-chain run time with the extracted limiter
-   With the limiter's layout key in the models configuration, every whole-chain transient simulates the extracted limiter, whose 110 resistor segments each carry the r3_cmc model's internal nodes and whose wiring adds some 400 capacitors. The duty run at tt took 55 s of CPU for 40 us, about 1.3 s per microsecond against the 0.40 to 0.47 s measured on the schematic chain in fsk2 and discriminator runs at tt, the discriminator at tt took about 25 minutes, and the fsk2 record did not finish within signoff's 30 minutes. The models configuration therefore has no layout key yet, so its limiter rows are judged on the schematic, and the drawn limiter is judged in its own configuration (DRC, LVS and the extracted gain on limiter_drawn). Longer resistor segments and fewer wiring nodes must come first.
+   With the limiter's layout key in the models configuration, every whole-chain transient simulates the extracted limiter. The first trial took about three times the schematic's CPU time, and the fsk2 record did not finish within signoff's 30 minutes, so the models configuration has no layout key yet. Its limiter rows are judged on the schematic, and the drawn limiter is judged in its own configuration (DRC, LVS and the extracted gain on limiter_drawn).
+
+   The cause is the transistor count, not the time step. Magic writes every drawn finger as a transistor of its own, so the extracted limiter has 249 transistors (213 fingers and 36 dummies) against 96 in the schematic, and 2,047 equations against 902. On the duty bench at tt the extracted chain took 32.9 s of CPU against 15.2 s, with the same 5,560 time points, the same rejections and the same Newton iterations within 1 %, while device evaluation took 2.2 times as long and the matrix factorisation 3.8 times. The discriminator bench took 1,102 s against 481 s (signoff sim at tt, one run on a quiet machine). Removing the dummies, the floating nets of the resistor segments or the resistors' nonlinearity changed nothing, and no ngspice option moved the ratio without moving the figures (private hand runs on an intermediate drawing with the same devices). A finger drawn as one multi-finger kit device is still written as separate transistors. Folding the extracted netlist's parallel fingers back into one device each (same drain, gate, source, bulk, length and finger width, every capacitor and net kept) brought the discriminator to 633 s, 1.31 times the schematic, with kd 14.724 mV/kHz on all three netlists and the output levels within 0.06 mV, which puts fsk2 near 1,920 s. signoff takes a project's own extracted netlist through the cell's extracted key, if it matches the schematic and holds at least half of Magic's capacitance. That folding step, with its own tests, is the way to the layout key and is not built yet. Note also that the operating-point hints in the chain benches name the limiter's hierarchical nodes (xtop.xlim.x1.extp), which the flat extracted netlist calls x1_extp, so ngspice ignores them there.
 
 Wiring capacitance on the cell outputs
    The first drawing gave each cell output 127 fF of wiring capacitance (Magic's extraction, cell 1's negative output), and the extracted limiter's cell poles fell to 2.7 to 4.4 MHz at tt against 7.6 MHz on the schematic. The largest part was 40 fF between the two halves of each output, which counts twice for a differential signal, from metal2 tracks on neighbouring levels that ran the full width of their rows to spines on the far side of the extractor capacitors. With every wiring capacitor removed from the extracted netlist, the upper corner returned to 3.72 MHz at tt, and with only those on the signal nets kept it stayed at 2.40 MHz, so the loss belongs to the signal wiring (private limiter_ac runs with the layout key). The rows now end next to their spines, the two halves of a differential net never take neighbouring track levels, the spines and signal buses are spaced at 1.4 and 1.6 um, the input spines stand left of the rows, and the capacitors moved above the rows. Cell 1's negative output now carries 39 fF, 4.6 fF of it to the positive output, and the upper corner of the extracted limiter is 2.81, 2.46 and 3.39 MHz at tt, ss and ff (limiter_ac with the layout key, private runs on the committed script), against 3.62, 3.17 and 4.32 MHz on the schematic. lim_fhigh at ss therefore still misses by 2 %. Shorter load segments (18 of 22.4 um in place of 4 of 101 um) took 4 fF of wiring off each output but lowered the upper corner to 2.75 and 2.41 MHz at tt and ss, because every segment adds heads and end capacitance, and rhigh segments of 38 um in place of 50 um changed nothing (2.46 MHz at ss). Both were left out.

@@ -87,7 +87,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 |---|---|
 | Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
-| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 2.46 MHz at ss against 2.5 MHz, and the extracted netlist slows the whole-chain transients about threefold, so the models configuration still simulates the schematic limiter |
+| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 2.46 MHz at ss against 2.5 MHz, and the extracted netlist, with every drawn finger a transistor of its own, makes the whole-chain transients about 2.3 times slower, so the models configuration still simulates the schematic limiter. A step that folds the fingers back into one device each is not built yet (design notes, whole-chain run time with the extracted limiter) |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
