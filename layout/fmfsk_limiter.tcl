@@ -220,9 +220,8 @@ proc partners {a b} {
         && [lsort [list [string index $a end] [string index $b end]]] eq {n p}}
 }
 
-# Tracks of a row's nets on as few levels as can hold them. Two halves of a
-# differential net never lie on neighbouring levels: the coupling between them
-# counts twice for a differential signal, so an empty level goes between.
+# Two halves of a differential net never take neighbouring track levels,
+# because the coupling between them counts twice for a differential signal.
 proc assign_levels {spans} {
     set levels {}
     set occupants {}
@@ -288,9 +287,7 @@ proc row_width {items} {
     return $x
 }
 
-# items: {instance kind params nets dummy}
-# The row starts at x0; rows are aligned on the right, next to the spines, so
-# that the tracks of nets leaving the row run no further than their devices.
+# items: {instance kind params nets dummy}, the row starts at x0
 proc draw_row {y0 items bar {well ""} {x0 0.0}} {
     global track_pitch global_tracks bars left_nets
     set x $x0
