@@ -16,12 +16,12 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit 7ae20ac (8 cores, empty HOME). The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit f0c2459 (8 cores, empty HOME), which carries the redrawn limiter. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
 | lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 70.93 dB | 63.95 dB (ff) | extracted | met (signoff run of signoff/fmfsk_limiter.toml on the redrawn limiter, outside CI) |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 70.93 dB | 63.95 dB (ff) | extracted | met |
 | lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met on the schematic. On the extracted netlist 2.81 MHz at tt, 2.46 MHz at ss and 3.39 MHz at ff (private runs with the layout key), which misses at ss |
 | lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
 | duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 45.6 to 52.4 % (all 20 met) | 43.7 % (ss sample 18 and ff sample 16), ss samples 6, 10, 12 and 14 without figure | schematic | open |
