@@ -248,17 +248,15 @@ proc assign_levels {spans} {
     set position {}
     set next 0
     for {set k 0} {$k < [llength $levels]} {incr k} {
+        set gap 0
         if {$k > 0} {
             foreach a [lindex $occupants [expr {$k - 1}]] {
                 foreach b [lindex $occupants $k] {
                     if {[partners $a $b]} {set gap 1}
                 }
             }
-            if {[info exists gap]} {
-                incr next
-                unset gap
-            }
         }
+        incr next $gap
         lappend position $next
         incr next
     }
@@ -273,40 +271,40 @@ proc is_local {net} {string match _* $net}
 # nets whose spines lie left of the rows
 set left_nets {inp vbn inn}
 
-# width of a row of devices placed from x = 0
-proc row_width {items} {
-    set x 0.0
-    set first 1
+# origin of every device in a row that starts at x0, and the row's right end
+proc place_row {items x0} {
+    set x $x0
+    set origins {}
     foreach item $items {
         lassign $item instance kind params
         lassign [dict get [device_cell $kind $params] bbox] x1 y1 x2 y2
-        if {!$first} {set x [expr {$x + ($kind in {nmos pmos} ? 0.6 : 1.2)}]}
-        set x [expr {$x + $x2 - $x1}]
-        set first 0
+        if {$origins ne ""} {set x [expr {$x + ($kind in {nmos pmos} ? 0.6 : 1.2)}]}
+        set origin [expr {$x - $x1}]
+        lappend origins $origin
+        set x [expr {$origin + $x2}]
     }
-    return $x
+    return [list $origins $x]
+}
+
+proc row_width {items} {
+    lindex [place_row $items 0.0] 1
 }
 
 # items: {instance kind params nets dummy}, the row starts at x0
 proc draw_row {y0 items bar {well ""} {x0 0.0}} {
     global track_pitch global_tracks bars left_nets
-    set x $x0
+    lassign [place_row $items $x0] origins right
     set placed {}
     set bottom 1e9
     set top -1e9
-    foreach item $items {
+    foreach item $items origin $origins {
         lassign $item instance kind params nets dummy
         set info [device_cell $kind $params]
         lassign [dict get $info bbox] x1 y1 x2 y2
-        set gap [expr {$kind in {nmos pmos} ? 0.6 : 1.2}]
-        if {$placed ne ""} {set x [expr {$x + $gap}]}
-        set origin [expr {$x - $x1}]
-        set x [expr {$origin + $x2}]
         lappend placed [list $instance $info $origin $nets $dummy]
         set bottom [expr {min($bottom, $y1)}]
         set top [expr {max($top, $y2)}]
     }
-    set right $x
 
     # spans of the nets on each side
     foreach entry $placed {
@@ -599,16 +597,16 @@ proc gain_cell {name} {
     # extractor capacitors above the rows, two to a line
     set y [expr {$y + 2.0}]
     foreach line {{xcep xcep extp xcf_p xcf fp} {xcen xcen extn xcf_n xcf fn}} {
-        set x 0.0
+        set caps {}
         set tallest 0.0
         foreach {instance key top} $line {
             set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
             set half [expr {[dict get $info side] / 2.0 + 0.6}]
+            lappend caps $instance $info $half $top
             set tallest [expr {max($tallest, $half)}]
         }
-        foreach {instance key top} $line {
-            set info [device_cell cap [list w [dict get $size($key) w] l [dict get $size($key) l]]]
-            set half [expr {[dict get $info side] / 2.0 + 0.6}]
+        set x 0.0
+        foreach {instance info half top} $caps {
             set x [expr {$x + 3.6 + $half}]
             draw_cap $instance $info $x [expr {$y + $tallest}] $top vss
             set x [expr {$x + $half + 1.0}]
