@@ -73,6 +73,11 @@ proc check_sizes {files} {
 
 check_sizes {cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_res.sp}
 
+# Fingers per kit device. The inner strips of a multi-finger device are
+# drains shared by two fingers, so a cell output on them sees half the
+# junction of single fingers.
+array set device_fingers {xmc1 2 xmc2 2}
+
 # longest straight resistor segment
 array set segment_max {rppd 110 rhigh 50}
 
@@ -148,9 +153,9 @@ proc device_cell {kind params} {
     # (CntB.h1).
     switch $kind {
         nmos - pmos {
-            set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params nf 1 guard 0 polycov 50 \
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind nf 1 {*}$params guard 0 polycov 50 \
                 viasrc 0 viadrn 0 viagate 0]
-            set pins {D down G up S down}
+            set pins {}
         }
         rppd - rhigh {
             set cell [magic::gencell_makecell sg13g2::$kind {*}$params nx 1 bar 0 guard 0 vias 0]
@@ -165,6 +170,9 @@ proc device_cell {kind params} {
     select top cell
     set bbox [box values]
     set found [dict create]
+    if {$kind in {nmos pmos}} {
+        set found [mos_pins [dict merge {nf 1} $params]]
+    }
     foreach {pin direction} $pins {
         findlabel $pin
         lassign [box values] x y
@@ -175,6 +183,36 @@ proc device_cell {kind params} {
     if {$kind eq "cap"} {dict set info side [dict get $params l]}
     dict set device_cache $key $info
     return $info
+}
+
+# The generator labels only some strips of a multi-finger device, so every
+# strip and gate is placed from the first ones. Pins are named by terminal
+# and position (S0 D1 S2, G0 G1), with the shared inner strips as drains.
+proc mos_pins {params} {
+    set fingers [dict get $params nf]
+    set found [dict create]
+    if {$fingers == 1} {
+        foreach {pin direction} {D down G up S down} {
+            findlabel $pin
+            lassign [box values] x y
+            dict set found $pin [list $x $y $direction]
+        }
+        return $found
+    }
+    findlabel D0
+    lassign [box values] strip_x strip_y
+    findlabel S1
+    set pitch [expr {[lindex [box values] 0] - $strip_x}]
+    findlabel G0
+    lassign [box values] gate_x gate_y
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set terminal [expr {$k % 2 ? "D" : "S"}]
+        dict set found $terminal$k [list [expr {$strip_x + $k * $pitch}] $strip_y down]
+    }
+    for {set k 0} {$k < $fingers} {incr k} {
+        dict set found G$k [list [expr {$gate_x + $k * $pitch}] $gate_y up]
+    }
+    return $found
 }
 
 # Both plates are tapped on the capacitor's left, the top plate from TopMetal1
@@ -266,6 +304,14 @@ proc assign_levels {spans} {
     return [list $next $result]
 }
 
+# net of a pin, multi-finger pins take the net of their terminal
+proc pin_net {nets pin} {
+    if {[dict exists $nets $pin]} {
+        return [dict get $nets $pin]
+    }
+    dict get $nets [string index $pin 0]
+}
+
 proc is_local {net} {string match _* $net}
 
 # nets whose spines lie left of the rows
@@ -312,7 +358,7 @@ proc draw_row {y0 items bar {well ""} {x0 0.0}} {
         if {$dummy} continue
         dict for {pin where} [dict get $info pins] {
             lassign $where px py direction
-            set net [dict get $nets $pin]
+            set net [pin_net $nets $pin]
             if {$net eq $bar} continue
             set px [expr {$origin + $px}]
             if {[info exists span($direction,$net)]} {
@@ -362,10 +408,10 @@ proc draw_row {y0 items bar {well ""} {x0 0.0}} {
         }
         dict for {pin where} [dict get $info pins] {
             lassign $where px py direction
-            set net [dict get $nets $pin]
+            set net [pin_net $nets $pin]
             set px [expr {$origin + $px}]
             set py [expr {$device_y + $py}]
-            set width [expr {$pin eq "G" ? 0.2 : 0.26}]
+            set width [expr {[string index $pin 0] eq "G" ? 0.2 : 0.26}]
             if {$net eq $bar} {
                 vwire metal1 $px $py $bar_y $width
                 continue
@@ -448,12 +494,14 @@ proc draw_spines {spine_x ports foot} {
 
 # item lists
 
+# device count and kit parameters of one device
 proc mos_fingers {instance} {
-    global size
+    global size device_fingers
     set params $size($instance)
     set fingers [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
     set finger_w [expr {[dict get $params w] / double($fingers)}]
-    return [list $fingers [list w $finger_w l [dict get $params l]]]
+    set nf [expr {[info exists device_fingers($instance)] ? $device_fingers($instance) : 1}]
+    return [list [expr {$fingers / $nf}] [list w $finger_w l [dict get $params l] nf $nf]]
 }
 
 proc mos_group {kind a nets_a b nets_b bar} {
@@ -473,6 +521,7 @@ proc mos_group {kind a nets_a b nets_b bar} {
 }
 
 proc dummy {kind params bar name} {
+    dict set params nf 1
     list ${name}_dummy $kind [concat $params topc 0 botc 1] [list D $bar G $bar S $bar] 1
 }
 
