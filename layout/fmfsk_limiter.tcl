@@ -79,7 +79,7 @@ check_sizes {cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_
 array set device_fingers {xmc1 2 xmc2 2}
 
 # longest straight resistor segment
-array set segment_max {rppd 110 rhigh 50}
+array set segment_max {rppd 110 rhigh 60}
 
 drc off
 units microns
@@ -258,13 +258,50 @@ proc partners {a b} {
         && [lsort [list [string index $a end] [string index $b end]]] eq {n p}}
 }
 
+# Nets that run to the right spines are placed as one group, the positive
+# halves first and their partners last in mirrored order, so that both halves
+# of a differential net get the same neighbours.
+proc track_order {spans} {
+    set right {}
+    set others {}
+    foreach span [lsort -real -index 1 $spans] {
+        if {[lindex $span 2] >= 1e9} {lappend right $span} else {lappend others $span}
+    }
+    set names [lmap span $right {lindex $span 0}]
+    set positive {}
+    set single {}
+    foreach span $right {
+        set net [lindex $span 0]
+        set stem [string range $net 0 end-1]
+        if {[string index $net end] eq "p" && "${stem}n" in $names} {
+            lappend positive $span
+        } elseif {!([string index $net end] eq "n" && "${stem}p" in $names)} {
+            lappend single $span
+        }
+    }
+    if {$positive eq ""} {return [lsort -real -index 1 $spans]}
+    set positive [lreverse $positive]
+    set negative {}
+    foreach span [lreverse $positive] {
+        set partner [string range [lindex $span 0] 0 end-1]n
+        lappend negative [lindex $right [lsearch -exact -index 0 $right $partner]]
+    }
+    set start [lindex $right 0 1]
+    set before {}
+    set after {}
+    foreach span $others {
+        if {[lindex $span 1] <= $start} {lappend before $span} else {lappend after $span}
+    }
+    concat $before $positive $single $negative $after
+}
+
 # Two halves of a differential net never take neighbouring track levels,
 # because the coupling between them counts twice for a differential signal.
 proc assign_levels {spans} {
     set levels {}
     set occupants {}
     set result [dict create]
-    foreach span [lsort -real -index 1 $spans] {
+    foreach span [track_order $spans] {
         lassign $span net xmin xmax
         set placed -1
         for {set k 0} {$k < [llength $levels]} {incr k} {
@@ -323,6 +360,11 @@ proc place_row {items x0} {
     set origins {}
     foreach item $items {
         lassign $item instance kind params
+        if {$kind eq "gap"} {
+            lappend origins $x
+            set x [expr {$x + $params}]
+            continue
+        }
         lassign [dict get [device_cell $kind $params] bbox] x1 y1 x2 y2
         if {$origins ne ""} {set x [expr {$x + ($kind in {nmos pmos} ? 0.6 : 1.2)}]}
         set origin [expr {$x - $x1}]
@@ -336,6 +378,11 @@ proc row_width {items} {
     lindex [place_row $items 0.0] 1
 }
 
+# free space in a row, widened to fill the cell
+proc gap {} {
+    list "" gap 0.0
+}
+
 # items: {instance kind params nets dummy}, the row starts at x0
 proc draw_row {y0 items bar {well ""} {x0 0.0}} {
     global track_pitch global_tracks bars left_nets
@@ -345,6 +392,7 @@ proc draw_row {y0 items bar {well ""} {x0 0.0}} {
     set top -1e9
     foreach item $items origin $origins {
         lassign $item instance kind params nets dummy
+        if {$kind eq "gap"} continue
         set info [device_cell $kind $params]
         lassign [dict get $info bbox] x1 y1 x2 y2
         lappend placed [list $instance $info $origin $nets $dummy]
@@ -450,7 +498,7 @@ proc draw_row {y0 items bar {well ""} {x0 0.0}} {
         rect ${tap}c [expr {$x0 - 0.35}] [expr {$bar_y - 0.08}] [expr {$right + 0.35}] [expr {$bar_y + 0.08}]
         lappend bars [list $bar $bar_y $right]
     }
-    return [list $row_top $right]
+    return [list $row_top $right $last_down]
 }
 
 # spines beside a cell, one per net, ports reach down to the cell's foot
@@ -579,18 +627,21 @@ proc gain_cell {name} {
 
     # The rows that carry the inputs and outputs lie next to the cell's foot,
     # and the rows that carry only the sources, tails and extractor above
-    # them.
+    # them. The feedback resistors stand beside the loads, so that neither the
+    # input nor the output spines pass them. The cascodes and clamps sit at
+    # the right end of the input row, next to the output spines.
     set rows {}
-    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left]
     lappend rows [list vss [concat \
         [mos_group nmos xm1 {D sumn G inp S taila} xm2 {D sump G inn S taila} vss] \
-        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss]] "" left]
-    lappend rows [list vss [concat [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]]]
+        [list [gap]] \
+        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss] \
+        [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]] "" split]
     lappend rows [list vdd [concat \
         [mos_group pmos xm7 {D sump G vbp S vdd} xm8 {D sumn G vbp S vdd} vdd] \
-        [mos_group pmos xmo1 {D outp G vbp S vdd} xmo2 {D outn G vbp S vdd} vdd] \
-        [mos xmg1 pmos {D vcg G vbp S vdd}]] well]
+        [mos xmg1 pmos {D vcg G vbp S vdd}] \
+        [mos_group pmos xmo1 {D outp G vbp S vdd} xmo2 {D outn G vbp S vdd} vdd]] well]
     lappend rows [list "" [resistor_pair rppd xrp xrp vdd outp xrn vdd outn]]
+    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left beside]
     lappend rows [list vss [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]
     lappend rows [list vss [concat \
         [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
@@ -615,15 +666,28 @@ proc gain_cell {name} {
     # The others end at the right, next to the output spines, so that every
     # track runs only as far as it must.
     set width 0.0
+    set previous 0.0
     foreach row $rows {
-        set width [expr {max($width, [row_width [lindex $row 1]])}]
+        lassign $row bar items well side place
+        set row_width [row_width $items]
+        if {$place eq "beside"} {set row_width [expr {$row_width + 1.2 + $previous}]}
+        set width [expr {max($width, $row_width)}]
+        set previous $row_width
     }
-    set y 0.0
+
+    # A row placed beside the one before has its tracks above the other
+    # row's lower tracks, which its own tracks to the right spines cross.
+    set next 0.0
     foreach row $rows {
-        lassign $row bar items well side
-        set x0 [expr {$side eq "left" ? 0.0 : [snap [expr {$width - [row_width $items]}]]}]
-        lassign [draw_row $y $items $bar $well $x0] top right
-        set y [expr {$top + 3.0}]
+        lassign $row bar items well side place
+        if {$side eq "split"} {
+            set index [lsearch -index 1 $items gap]
+            lset items $index 2 [snap [expr {$width - [row_width $items]}]]
+        }
+        set x0 [expr {$side in {left split} ? 0.0 : [snap [expr {$width - [row_width $items]}]]}]
+        set y [expr {$place eq "beside" ? $last_down + 0.4 : $next}]
+        lassign [draw_row $y $items $bar $well $x0] top right last_down
+        set next [expr {max($next, $top + 3.0)}]
     }
 
     # The inputs have their spines left of the rows and the outputs right of
