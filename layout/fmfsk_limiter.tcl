@@ -701,9 +701,11 @@ proc gain_cell {name} {
         dict set spine_x $net [expr {-2.0 - $k * $spine_pitch}]
         incr k
     }
+    # An empty place (-) keeps the spine of fp from the one of extn, as the
+    # coupling between them leaks the input into the extractor.
     set k 0
-    foreach net {outp vdd outn vss sump vcg sumn extp vpr extn fp vbp fn gp taila gn cp tailb cn} {
-        dict set spine_x $net [expr {$width + 2.0 + $k * $spine_pitch}]
+    foreach net {outp vdd outn vss sump vcg sumn extp vpr extn - fp vbp fn gp taila gn cp tailb cn} {
+        if {$net ne "-"} {dict set spine_x $net [expr {$width + 2.0 + $k * $spine_pitch}]}
         incr k
     }
 
@@ -743,7 +745,7 @@ proc limiter {} {
     load fmfsk_gain_cell
     select top cell
     lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
-    set pitch [expr {$cell_x2 - $cell_x1 + 12.0}]
+    set pitch [expr {$cell_x2 - $cell_x1 + 4.0}]
 
     cellname create fmfsk_limiter
     load fmfsk_limiter
