@@ -78,7 +78,8 @@ check_sizes {cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_
 # junction of single fingers.
 array set device_fingers {xmc1 2 xmc2 2}
 
-# longest straight resistor segment
+# Longest straight resistor segment. At 60 um the rhigh row is narrow enough
+# to stand beside the loads.
 array set segment_max {rppd 110 rhigh 60}
 
 drc off
