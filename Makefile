@@ -3,6 +3,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/fmfsk_limiter.gds
+MERGED := build/fmfsk_limiter.merged.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/fmfskifstrip.sim.discriminator+fsk2
 
@@ -25,7 +26,13 @@ $(LAYOUT): layout/fmfsk_limiter.tcl layout/resistor_layers.py \
 	  > build/magic.log 2>&1 < /dev/null || { tail -20 build/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
-demo: build layout
+# Magic writes every drawn finger as a transistor of its own, which doubles
+# the device evaluations of a whole-chain transient.
+$(MERGED): $(LAYOUT) scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/fmfsk_limiter.toml fmfsk_limiter
+	tclsh scripts/merge_fingers.tcl build/extracted/fmfsk_limiter.spice $@
+
+demo: build layout $(MERGED)
 	$(SIGNOFF) sim signoff/fmfskifstrip.toml discriminator fsk2 --corner tt
 	@cat $(DEMO)/spec/table.md
 
@@ -34,14 +41,14 @@ test: build unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: build layout
+signoff: build layout $(MERGED)
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
 	done
 
-plots: layout
+plots: layout $(MERGED)
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/plots/fmfsk_limiter_layout.png
 	$(SIGNOFF) sim signoff/fmfskifstrip.toml waveform --corner tt
 	gnuplot -e "data='build/signoff/fmfskifstrip.sim.waveform/spec/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'" scripts/plot_waveform.gp
@@ -49,11 +56,11 @@ plots: layout
 CROSSINGS := signoff/crossings/crossings.toml
 
 # outside CI
-crossings: build layout
+crossings: build layout $(MERGED)
 	$(SIGNOFF) sim -j 4 --samples 0 $(CROSSINGS) limiter_ac duty buffer_loop discriminator --corner ss_hot,ff_low,tt_wcs,tt_bcs
 	$(SIGNOFF) sim -j 2 --samples 0 $(CROSSINGS) limiter_ac --corner sf,fs --out build/signoff/skewed
 
-extractor-settling: build layout
+extractor-settling: build layout $(MERGED)
 	$(SIGNOFF) sim -j 3 signoff/fmfskifstrip.toml extractor_long --corner tt,ss,ff
 
 clean:

@@ -15,7 +15,7 @@ vsig sp sn dc 0 sin(0 200u {carrier})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 22n 300u uic
+tran 22n 1050u uic
 wrdata powerup_lop v(xtop.lop)
 .endc
 .end

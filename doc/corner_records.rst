@@ -22,6 +22,22 @@ fs                 71.27     3.61      4.51
 
 Every block works at every crossing, and every row run there is met. The limiter's gain at ff_low is the lowest of all corners, 61.42 dB against 64.03 dB at ff, because the lower supply takes cascode room from each cell, and it is below the 64 dB that the schematic is to hold at every corner. The drawn limiter gives 64.07 dB at ff in limiter_drawn, the same as the schematic, so the extracted limiter is expected near 61 dB at ff_low, inside lim_gain but without margin. It was not simulated there. This stands on signoff/pending as the item crossings.
 
+Once the models configuration took the drawn limiter, limiter_ac was run again at each crossing on the extracted limiter (signoff sim with the layout of commit 5f37aa9, no mismatch). The other benches of the table were not run again.
+
+=================  ========  ========  ========
+Corner             lim_gain  fhigh     flow
+                   (dB)      (MHz)     (kHz)
+=================  ========  ========  ========
+ss_hot             68.42     2.93      3.96
+ff_low             61.33     3.82      9.76
+tt_wcs             72.88     2.84      4.35
+tt_bcs             68.65     3.50      6.01
+sf                 70.76     3.13      5.93
+fs                 71.26     3.13      4.36
+=================  ========  ========  ========
+
+The extracted limiter meets lim_gain, lim_fhigh and lim_flow at every crossing. Its gain at ff_low is 61.33 dB, 0.09 dB below the schematic's, so the crossing keeps 1.33 dB to the specification's 60 dB and stays below the project's 64 dB.
+
 Extractor settling
 ------------------
 

@@ -50,6 +50,8 @@ Gain under mismatch
 
    A level loop was then tried in private copies of the gain cell and run with limiter_ac over the 20 samples at each corner. In each cell a pair sensing inp and inn against a small pair sensing outp and outn (24:1 in W/L) drives a PMOS diode that sets the output sources xmo1 and xmo2 and the bleeds, which holds the output level about 0.1 V above the input level. Pair A grew to w=30u ng=6, pair B to w=64u ng=16, the bleeds and output sources to four times their area, and vcm came from one pair A finger over a 184 kohm rppd fed from vbn. The worst gain over the samples rose from 33.3, 29.6 and 30.9 dB to 57.7, 51.0 and 60.9 dB at tt, ss and ff, the lower corner stayed within 13 kHz wherever the operating point converged, and the nominal rows held (73.4, 78.5 and 68.8 dB). It was not taken in. Three ss samples still fell back to a transient operating point (one reads 114.6 kHz), 3, 2 and 4 samples stay below 64 dB, the strong-carrier shift at ss rose to 41.1 mV against 30 mV, the supply rose by 7 uA, and the drawn limiter would have to be redrawn. The gain misses that remain come from each cell's differential offset. A cell's DC gain for its own mismatch is about 20, which puts its output offset near 40 mV (one sigma), and the worst of 60 draws costs the next pair A 10 to 25 dB. About three times the area of both pairs, or a cell with less DC gain for its own offset, is needed.
 
+   A second attempt kept pair B as the only cancelling path and added two things to each cell (private branch of the gain cell, signoff sim of limiter_ac, extractor, supply and duty on the schematic). A level control compares each output with the stored mean of the cell's own input through two small pairs (w=0.5u against w=1u, l=0.5u, which lifts the output about 17 mV above the input at ff) and sets the output sources, now two units, through a PMOS diode, while the bleeds drop to three units. A small pair with its gates on the stored input mean (w=1u l=2u, about 0.4 uA) loads the previous cell's outputs at DC and about halves that cell's DC gain for its own offset. The replica's bias lines took a 1 Mohm and 4 pF low-pass and its capacitor grew to 10 pF. Over the 20 samples of limiter_ac the worst gain rose to 64.47, 68.52 and 60.22 dB at tt, ss and ff, with the lower corner within 19.5 kHz, and the nominal rows read 70.30, 74.66 and 65.12 dB, 3.62, 3.19 and 4.16 MHz. It was not taken in, because one ss sample of limiter_ac still fell back to a transient operating point and 12 of the 20 duty samples at ss did (4 before), the upper corner at ff fell 4 %, the supply rose to 94.65 uA at tt, and the loop would need its own loop-gain bench and the limiter redrawn. With the mismatch of chosen devices switched off, pair B's 4 um2 dominates the remaining spread, and pair B cannot grow at ff, where twice its area at l=0.25u costs about 27 mV of gate-source voltage against a few mV of extractor margin. The whole-chain operating point at ss, whose extractor nodes carry only a few nA at -20 C, is the next problem for either addition.
+
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
 
@@ -134,7 +136,7 @@ Whole-chain operating point at ss
    A differential clamp across outp and outn, two diode-connected NMOS of the gain cells' clamp size, now makes the input cell clip evenly. Over the same 20 samples duty reads 43.6 to 54.9 % at tt (1 outside), 43.1 to 59.9 % at ss (3 outside, and sample 8 falls back to a transient operating point and gives no figure) and 44.8 to 57.4 % at ff (2 outside) (signoff sim of duty with 20 samples at each corner, private runs). Samples 15 and 16 miss at every corner, and they are the samples in which the limiter's gain collapses (see gain under mismatch).
 
 Power-up at ss
-   From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). The power-up bench runs 300 us.
+   From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU).
 
 Time step failure at node iref
    The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.
@@ -146,7 +148,7 @@ Time step failure at node iref
 Layout
 ------
 
-The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times. Each transistor group is a row of single-finger devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The two rows that carry the inputs start at the left, and every other row ends at the right, next to its spines. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies in the n-well row of the bleed sources. The limiter measures 315.1 um by 487.7 um (signoff's area figure is 153,780 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
+The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times, 4 um apart. Each transistor group is a row of kit devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. Every device is a single finger except the cascodes, which are two-finger devices with the cell output on the shared middle drain. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The row of pairs A starts at the left and carries the cascodes and the output clamps at its right end, next to the output spines, and every other row ends at the right. The feedback resistors of the extractors stand beside the loads, so that neither the input nor the output spines run past them. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies at the right end of the n-well row of the bleed sources. The limiter measures 299.1 um by 401.4 um (signoff's area figure is 120,140 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
 
 The device sizes are one table at the top of the script. Finger count, finger width and length of every group and the segment count of every resistor follow from it. Before drawing, the script compares the table with w, l and ng in cells/fmfsk_limiter.sp, cells/fmfsk_gain_cell.sp and cells/fmfsk_pseudo_res.sp and stops with a list of the differences, because LVS does not compare resistor lengths. A resized device therefore takes two edits, its netlist line and its table entry.
 
@@ -166,7 +168,7 @@ Via pads and well ties
    A single via pad on metal2 to metal4 is below the minimum area of 0.144 um2, so the pads in a via stack are 0.39 um square, which stays under the width at which the wide-metal spacing applies. The n-well extends 0.5 um beyond the n-tap row because of NW.e (0.24 um).
 
 Head resistance of segmented loads
-   The extracted netlist keeps a segmented rppd as several devices in series, and each adds two heads of 35 ohm um over the width (70 ohm at 0.5 um). The cascode runs with about 27 mV across it at tt, so a few mV less at the cell output cost gain. With the bias nodes held (see below), ten load segments of 40.4 um read 48.07 dB at tt and four of 101 um read 49.07 dB. Load segments are therefore up to 110 um long, and every segment count is rounded up to an even number so that the interleaved loads share one centroid. The 404 um loads are four segments of 101 um, which adds about 0.3 % to the load. The rhigh segments stay at 50 um, as their heads are negligible beside 2 Mohm.
+   The extracted netlist keeps a segmented rppd as several devices in series, and each adds two heads of 35 ohm um over the width (70 ohm at 0.5 um). The cascode runs with about 27 mV across it at tt, so a few mV less at the cell output cost gain. With the bias nodes held (see below), ten load segments of 40.4 um read 48.07 dB at tt and four of 101 um read 49.07 dB. Load segments are therefore up to 110 um long, and every segment count is rounded up to an even number so that the interleaved loads share one centroid. The 404 um loads are four segments of 101 um, which adds about 0.3 % to the load. The heads of rhigh are negligible beside 2 Mohm, and its segments are up to 60 um long, so that its row fits beside the loads.
 
 Resistor lengths in whole microns
    Tcl divides two integers as integers, so a 404 um load split at 50 um became eight segments, seven of 50 um and one of 54 um, and the 676 um rhigh became segments of 48 um and 52 um. LVS passed, because it adds series resistors and does not compare their bodies. The segment count and length are now computed in floating point.
@@ -175,9 +177,13 @@ Drawn gain against the schematic
    In the limiter_drawn ac analysis, vcm moves by about 54 V and vbn and vbp by about 23 and 28 V per volt of source voltage, so any asymmetry of the layout turns this common-mode response into differential gain. The two signal buses below the cells therefore run between the vdd and vss buses, with the bias buses beyond them, and xmg2 stands in the tail row, away from the output tracks. This took the coupling from the positive and negative cell outputs to vbn from 20 and 6 fF to 8 and 6 fF, and from the negative output to vcg from 15 fF to under 1 fF. The bench reads 48.13 dB at tt and 29.64 dB at ff on the drawn limiter against 49.66 and 30.66 dB on the schematic. With vcm, vbn, vbp and vpr held by 1 F (a private deck) the drawn limiter reads 49.08 and 30.12 dB, and the schematic does not change, which puts the loss that belongs to the layout at about 0.6 dB. The rest comes from smaller unequal couplings in the rows, such as 6.8 fF from the positive output to sump against 2.2 fF from the negative output to sumn.
 
 Whole-chain run time with the extracted limiter
-   With the limiter's layout key in the models configuration, every whole-chain transient simulates the extracted limiter. The first trial took about three times the schematic's CPU time, and the fsk2 record did not finish within signoff's 30 minutes, so the models configuration has no layout key yet. Its limiter rows are judged on the schematic, and the drawn limiter is judged in its own configuration (DRC, LVS and the extracted gain on limiter_drawn).
+   Magic writes every drawn finger as a transistor of its own, so the extracted limiter has 249 transistors (213 fingers and 36 dummies) against 96 in the schematic, and 2,047 equations against 902. With that netlist in the models configuration every whole-chain transient took two to three times the schematic's CPU time, with the same time points, rejections and Newton iterations within 1 % (duty bench at tt, 32.9 s against 15.2 s), and the fsk2 record did not finish within signoff's 30 minutes. Removing the dummies, the floating nets of the resistor segments or the resistors' nonlinearity changed nothing, and no ngspice option moved the ratio without moving the figures (private hand runs).
 
-   The cause is the transistor count, not the time step. Magic writes every drawn finger as a transistor of its own, so the extracted limiter has 249 transistors (213 fingers and 36 dummies) against 96 in the schematic, and 2,047 equations against 902. On the duty bench at tt the extracted chain took 32.9 s of CPU against 15.2 s, with the same 5,560 time points, the same rejections and the same Newton iterations within 1 %, while device evaluation took 2.2 times as long and the matrix factorisation 3.8 times. The discriminator bench took 1,102 s against 481 s (signoff sim at tt, one run on a quiet machine). Removing the dummies, the floating nets of the resistor segments or the resistors' nonlinearity changed nothing, and no ngspice option moved the ratio without moving the figures (private hand runs on an intermediate drawing with the same devices). A finger drawn as one multi-finger kit device is still written as separate transistors. Folding the extracted netlist's parallel fingers back into one device each (same drain, gate, source, bulk, length and finger width, every capacitor and net kept) brought the discriminator to 633 s, 1.31 times the schematic, with kd 14.724 mV/kHz on all three netlists and the output levels within 0.06 mV, which puts fsk2 near 1,920 s. signoff takes a project's own extracted netlist through the cell's extracted key, if it matches the schematic and holds at least half of Magic's capacitance. That folding step, with its own tests, is the way to the layout key and is not built yet. Note also that the operating-point hints in the chain benches name the limiter's hierarchical nodes (xtop.xlim.x1.extp), which the flat extracted netlist calls x1_extp, so ngspice ignores them there.
+   scripts/merge_fingers.tcl now folds the fingers in parallel (same drain, gate, source, bulk, model, length and finger width) back into one device each, with every capacitor and net kept, and the models configuration takes that netlist through the limiter's extracted key. The merged netlist has 100 transistors. The fingers are folded into a multiplicity (m) with their mean junction areas, not into ng fingers. A first version wrote ng=4 with the summed areas, and the model then treats the drains as shared strips. It gave the cascode's four single fingers a drain capacitance of 13.0 fF against 16.0 fF for the four fingers as drawn (a private deck at tt, 0.7 V), and raised the extracted upper corner at ss from 2.46 to 2.61 MHz, a figure that the drawing did not have. With m the merged and unmerged netlists give the same upper corner to four digits (2.4618 MHz at ss on the first redraw).
+
+   Note also that the operating-point hints in the chain benches name the limiter's nodes twice, hierarchically (xtop.xlim.x1.extp) and as the flat extracted netlist calls them (xtop.xlim.x1_extp), because ngspice ignores a hint on a node that the netlist lacks. Without the flat names, the duty bench at ss with the extracted limiter lost four of 20 samples to the transient operating point, and with them three (private signoff sim runs).
 
 Wiring capacitance on the cell outputs
    The first drawing gave each cell output 127 fF of wiring capacitance (Magic's extraction, cell 1's negative output), and the extracted limiter's cell poles fell to 2.7 to 4.4 MHz at tt against 7.6 MHz on the schematic. The largest part was 40 fF between the two halves of each output, which counts twice for a differential signal, from metal2 tracks on neighbouring levels that ran the full width of their rows to spines on the far side of the extractor capacitors. With every wiring capacitor removed from the extracted netlist, the upper corner returned to 3.72 MHz at tt, and with only those on the signal nets kept it stayed at 2.40 MHz, so the loss belongs to the signal wiring (private limiter_ac runs with the layout key). The rows now end next to their spines, the two halves of a differential net never take neighbouring track levels, the spines and signal buses are spaced at 1.4 and 1.6 um, the input spines stand left of the rows, and the capacitors moved above the rows. Cell 1's negative output now carries 39 fF, 4.6 fF of it to the positive output, and the upper corner of the extracted limiter is 2.81, 2.46 and 3.39 MHz at tt, ss and ff (limiter_ac with the layout key, private runs on the committed script), against 3.62, 3.17 and 4.32 MHz on the schematic. lim_fhigh at ss therefore still misses by 2 %. Shorter load segments (18 of 22.4 um in place of 4 of 101 um) took 4 fF of wiring off each output but lowered the upper corner to 2.75 and 2.41 MHz at tt and ss, because every segment adds heads and end capacitance, and rhigh segments of 38 um in place of 50 um changed nothing (2.46 MHz at ss). Both were left out.
+
+   A second redraw took the rest. Single fingers give each cell output four drains of its own on the cascode (6.8 um2 and 42.7 um of edge against 3.8 um2 and 21.5 um in the schematic's ng=4 model), about 3.4 fF more at 0.7 V. The cascodes are now two-finger devices with the output on the shared middle drain, which alone raised the upper corner at ss from 2.46 to 2.52 MHz. The rhigh row had stood at the foot of the cell, 50 um tall, and both the input and the output spines ran past it. It now stands beside the loads, the cascodes and clamps moved to the right end of the pair A row and the output sources to the right end of their row, both halves of a differential net get the same track neighbours, and the cells stand 4 um apart in place of 12 um. Cell 1's negative output now carries 27.3 fF (12.2 fF to vss, 2.3 fF to the positive output), the limiter's outputs 18 to 19 fF, and the cell is 86 um shorter. The extracted upper corner is 3.13, 2.74 and 3.76 MHz at tt, ss and ff, and limiter_drawn reads 70.94, 75.99 and 63.96 dB (signoff sim of limiter_ac on the models configuration with the layout key, and signoff run of the drawn limiter, on commit 5f37aa9). An empty track beside each output track took another 1.7 fF off but lowered the drawn gain at ff to 63.93 dB, and equal spine lengths for the two halves of each net gave 63.92 dB, because the unequal couplings that they bring matter more than the capacitance. Neither was kept.

@@ -152,7 +152,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V3
      - 60.6 dB at ff, 70 C and 1.14 V on the schematic leaves nothing for extraction.
      - high
-     - Improved, not met: 64.0 dB at ff and 61.4 dB at the crossing on the schematic. The extracted limiter gave 64.1 dB at ff once the driver's bias lines had two filter sections, but its upper corner fell to 1.31 to 1.91 MHz (design notes, carrier on the shared bias lines). With the wiring redrawn it gives 63.95 dB at ff and an upper corner of 2.81, 2.46 and 3.39 MHz at tt, ss and ff, which still misses at ss (design notes, wiring capacitance on the cell outputs).
+     - Improved, not met: 64.0 dB at ff and 61.4 dB at the crossing on the schematic. The extracted limiter gave 64.1 dB at ff once the driver's bias lines had two filter sections, but its upper corner fell to 1.31 to 1.91 MHz (design notes, carrier on the shared bias lines). With the wiring drawn twice more it gives 63.96 dB at ff and 61.33 dB at the crossing, with an upper corner of 3.13, 2.74 and 3.76 MHz at tt, ss and ff, and the models configuration now judges the limiter rows on it (design notes, wiring capacitance on the cell outputs). The crossing stays below the project's 64 dB and is listed.
      - limiter_ac, limiter_drawn, the crossing run
    * - V4
      - The reference loop stops the long ss transients and the 4 ms fsk2 record with a time step too small at iref.

@@ -51,7 +51,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 | `make plots` | runs the waveform bench at tt and redraws doc/plots/chain_waveform_tt.png and the layout picture |
 | `make crossings` | runs the shortest benches at the crossings and at the skewed corners sf and fs (outside CI) |
 | `make extractor-settling` | runs the 2 ms strong-carrier extractor bench at tt, ss and ff (outside CI) |
-| `make test` | the measurement tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in signoff/ |
+| `make test` | the own tests (`tclsh tests/run.tcl`), then the limiter's extraction with its fingers folded (build/fmfsk_limiter.merged.spice) and `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`. Its last line counts the own tests and the sign-off configurations whose verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -73,10 +73,10 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 |---|---|
 | cells/ | one SPICE subcircuit for each block, fmfsk_top wires them |
 | benches/ | the ngspice testbenches, one for each figure group, with the board parts (termination, tanks, load) in board.inc |
-| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer) and the 2-FSK source generator |
+| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, and the step that folds the extracted limiter's parallel fingers into one device each |
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| tests/ | tests of the measurement scripts and of the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
 | doc/ | design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
@@ -87,7 +87,6 @@ Every item below except the last two also stands on signoff/pending, with its re
 |---|---|
 | Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
-| limiter layout in the models configuration | the limiter is drawn, clean in DRC and LVS, and its extracted gain is met on its own bench, but its extracted upper corner is 2.46 MHz at ss against 2.5 MHz, and the extracted netlist, with every drawn finger a transistor of its own, makes the whole-chain transients about 2.3 times slower, so the models configuration still simulates the schematic limiter. A step that folds the fingers back into one device each is not built yet (design notes, whole-chain run time with the extracted limiter) |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
