@@ -50,7 +50,7 @@ Gain under mismatch
 
    A level loop was then tried in private copies of the gain cell and run with limiter_ac over the 20 samples at each corner. In each cell a pair sensing inp and inn against a small pair sensing outp and outn (24:1 in W/L) drives a PMOS diode that sets the output sources xmo1 and xmo2 and the bleeds, which holds the output level about 0.1 V above the input level. Pair A grew to w=30u ng=6, pair B to w=64u ng=16, the bleeds and output sources to four times their area, and vcm came from one pair A finger over a 184 kohm rppd fed from vbn. The worst gain over the samples rose from 33.3, 29.6 and 30.9 dB to 57.7, 51.0 and 60.9 dB at tt, ss and ff, the lower corner stayed within 13 kHz wherever the operating point converged, and the nominal rows held (73.4, 78.5 and 68.8 dB). It was not taken in. Three ss samples still fell back to a transient operating point (one reads 114.6 kHz), 3, 2 and 4 samples stay below 64 dB, the strong-carrier shift at ss rose to 41.1 mV against 30 mV, the supply rose by 7 uA, and the drawn limiter would have to be redrawn. The gain misses that remain come from each cell's differential offset. A cell's DC gain for its own mismatch is about 20, which puts its output offset near 40 mV (one sigma), and the worst of 60 draws costs the next pair A 10 to 25 dB. About three times the area of both pairs, or a cell with less DC gain for its own offset, is needed.
 
-   A second attempt kept pair B as the only cancelling path and added two things to each cell (private branch of the gain cell, signoff sim of limiter_ac, extractor, supply and duty on the schematic). A level control compares each output with the stored mean of the cell's own input through two small pairs (w=0.5u against w=1u, l=0.5u, which lifts the output about 17 mV above the input at ff) and sets the output sources, now two units, through a PMOS diode, while the bleeds drop to three units. A small pair with its gates on the stored input mean (w=1u l=2u, about 0.4 uA) loads the previous cell's outputs at DC and about halves that cell's DC gain for its own offset. The replica's bias lines took a 1 Mohm and 4 pF low-pass and its capacitor grew to 10 pF. Over the 20 samples of limiter_ac the worst gain rose to 64.47, 68.52 and 60.22 dB at tt, ss and ff, with the lower corner within 19.5 kHz, and the nominal rows read 70.30, 74.66 and 65.12 dB, 3.62, 3.19 and 4.16 MHz. It was not taken in, because one ss sample of limiter_ac still fell back to a transient operating point and 12 of the 20 duty samples at ss did (4 before), the upper corner at ff fell 4 %, the supply rose to 94.65 uA at tt, and the loop would need its own loop-gain bench and the limiter redrawn. With the mismatch of chosen devices switched off, pair B's 4 um2 dominates the remaining spread, and pair B cannot grow at ff, where twice its area at l=0.25u costs about 27 mV of gate-source voltage against a few mV of extractor margin. The whole-chain operating point at ss, whose extractor nodes carry only a few nA at -20 C, is the next problem for either addition.
+   A third attempt, after the sizes and the level loop above, kept pair B as the only cancelling path and added two things to each cell (private branch of the gain cell, signoff sim of limiter_ac, extractor, supply and duty on the schematic). A level control compares each output with the stored mean of the cell's own input through two small pairs (w=0.5u against w=1u, l=0.5u, which lifts the output about 17 mV above the input at ff) and sets the output sources, now two units, through a PMOS diode, while the bleeds drop to three units. A small pair with its gates on the stored input mean (w=1u l=2u, about 0.4 uA) loads the previous cell's outputs at DC and about halves that cell's DC gain for its own offset. The replica's bias lines took a 1 Mohm and 4 pF low-pass and its capacitor grew to 10 pF. Over the 20 samples of limiter_ac the worst gain rose to 64.47, 68.52 and 60.22 dB at tt, ss and ff, with the lower corner within 19.5 kHz, and the nominal rows read 70.30, 74.66 and 65.12 dB, 3.62, 3.19 and 4.16 MHz. It was not taken in, because one ss sample of limiter_ac still fell back to a transient operating point and 12 of the 20 duty samples at ss did (4 before), the upper corner at ff fell 4 %, the supply rose to 94.65 uA at tt, and the loop would need its own loop-gain bench and the limiter redrawn. With the mismatch of chosen devices switched off, pair B's 4 um2 dominates the remaining spread, and pair B cannot grow at ff, where twice its area at l=0.25u costs about 27 mV of gate-source voltage against a few mV of extractor margin. The whole-chain operating point at ss, whose extractor nodes carry only a few nA at -20 C, is the next problem for either addition.
 
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
@@ -136,7 +136,7 @@ Whole-chain operating point at ss
    A differential clamp across outp and outn, two diode-connected NMOS of the gain cells' clamp size, now makes the input cell clip evenly. Over the same 20 samples duty reads 43.6 to 54.9 % at tt (1 outside), 43.1 to 59.9 % at ss (3 outside, and sample 8 falls back to a transient operating point and gives no figure) and 44.8 to 57.4 % at ff (2 outside) (signoff sim of duty with 20 samples at each corner, private runs). Samples 15 and 16 miss at every corner, and they are the samples in which the limiter's gain collapses (see gain under mismatch).
 
 Power-up at ss
-   From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU).
+   From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU). At tt the extracted limiter also settles later than the schematic one. Its duty cycle reaches 50 % at 50 us, as on the schematic, but then drifts down to 37 % near 170 us and returns within 45 to 55 % at 223 us, while the schematic limiter stays within the band from 43 us to the end of the same 1,050 us record (CI run of commit 7fefe39, and signoff sim --schematic of powerup at tt). The drift comes from the drawn limiter's wiring, probably its unequal couplings into the extractor nodes while the stored levels charge, and its cause was not traced further. powerup_settle is met at every corner (223.3, 476.0 and 69.4 us at tt, ss and ff).
 
 Time step failure at node iref
    The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.

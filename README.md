@@ -16,31 +16,31 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit f0c2459 (8 cores, empty HOME), which carries the redrawn limiter. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit 7fefe39 (8 cores, empty HOME). The models configuration simulates the limiter from its drawn layout, extracted with its wiring capacitance and with the parallel fingers folded into one device each, and every other block as a transistor-level schematic with estimated wire loads between blocks (ngspice 45, the kit's models). Its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) holds its DRC, LVS and the gain of the limiter alone, and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
-| lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.95 dB | 64.03 dB (ff) | schematic | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 70.93 dB | 63.95 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss) | schematic | met on the schematic. On the extracted netlist 2.81 MHz at tt, 2.46 MHz at ss and 3.39 MHz at ff (private runs with the layout key), which misses at ss |
-| lim_flow, lower -3 dB corner | at most 20 kHz | 5.28 kHz | 10.47 kHz (ff) | schematic | met |
-| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 45.6 to 52.4 % (all 20 met) | 43.7 % (ss sample 18 and ff sample 16), ss samples 6, 10, 12 and 14 without figure | schematic | open |
-| demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | schematic | met |
-| demod_linearity, over +-6 kHz | at most 5 % | 1.40 % | 1.51 % (ss) | schematic | met |
-| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.4 uA | tt only | schematic | met |
-| fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 bits | tt only | schematic | met |
+| lim_gain, limiter gain at 455 kHz | at least 60 dB | 70.94 dB | 63.96 dB (ff) | extracted limiter | met |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 70.94 dB | 63.96 dB (ff) | extracted | met |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 3.13 MHz | 2.74 MHz (ss) | extracted limiter | met |
+| lim_flow, lower -3 dB corner | at most 20 kHz | 5.10 kHz | 10.04 kHz (ff) | extracted limiter | met |
+| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 46.8 to 52.2 % except sample 16 at 57.3 % | 71.0 % (ss sample 10), ss samples 5 and 14 without figure | extracted limiter, other blocks schematic | open |
+| demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | extracted limiter, other blocks schematic | met |
+| demod_linearity, over +-6 kHz | at most 5 % | 1.38 % | 1.51 % (ss) | extracted limiter, other blocks schematic | met |
+| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.4 uA | tt only | extracted limiter, other blocks schematic | met |
+| fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 bits | tt only | extracted limiter, other blocks schematic | met |
 | buffer_pm, buffer phase margin | at least 60 deg | 93.7 deg | 93.5 deg (ss) | schematic | met |
 | fsk4_sep, model | at least 25 mV | | | | open: model not built |
 | model_kd_error, model against transistors | at most 10 % | | | | open: model not built |
-| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | schematic | met |
+| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | extracted limiter | met |
 | sensitivity (stretch) | at most 15 uV rms | | | | not built |
-| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 4.3 to 10.6 kHz | 19.2 kHz (ss sample 8), no figure in sample 16 at each corner | schematic | open |
-| buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | schematic | open, out of reach with the five-transistor OTA |
-| extractor_shift (own), strong carrier | at most 30 mV | 8.9 mV | 21.7 mV (ss) | schematic | met |
-| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.7 mV | 5.3 mV (ff) | schematic | met |
-| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 43.0 us | 229.8 us (ss) | schematic | met |
+| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 3.4 to 11.7 kHz except sample 1 at 110.7 kHz | 110.7 kHz (tt sample 1), ss samples 1 and 4 at 80.5 and 46.4 kHz | extracted limiter | open |
+| buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
+| extractor_shift (own), strong carrier | at most 30 mV | 9.9 mV | 22.7 mV (ss) | extracted limiter | met |
+| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.3 mV | 4.9 mV (ff) | extracted limiter | met |
+| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 223.3 us | 476.0 us (ss) | extracted limiter, other blocks schematic | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The limiter's per-cell gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 315.1 um by 487.7 um and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The extracted limiter's gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 299.1 um by 401.4 um and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
