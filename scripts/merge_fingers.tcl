@@ -56,7 +56,7 @@ proc read_finger {words} {
 }
 
 proc merged_line {name key fingers} {
-    lassign $key drain gate source bulk model l w other
+    lassign $key drain gate source bulk model l w other section
     set count [llength $fingers]
     set line "$name $drain $gate $source $bulk $model"
     foreach item {ad pd as ps} {
@@ -83,13 +83,16 @@ proc merge_netlist {text} {
     set output {}
     set groups [dict create]
     set first_name [dict create]
+    set section 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt* $line]} {incr section}
         if {[llength $words] < 6 || ![is_transistor $words]} {
             lappend output [list text $line]
             continue
         }
         lassign [read_finger $words] name key values
+        lappend key $section
         if {![dict exists $groups $key]} {
             lappend output [list group $key]
             dict set first_name $key $name

@@ -66,6 +66,11 @@ test merge-numbers {spice suffixes are read with their scale} -body {
         [close_to [number 10.68u] 10.68e-6] [close_to [number 3meg] 3e6] [close_to [number 1.5e-15] 1.5e-15]
 } -result {1 1 1 1 1}
 
+test merge-cells-apart {fingers of two subcircuits are never folded together} -body {
+    set text [merge_netlist [read_text [file join $cases merge_fingers_two_cells.spice]]]
+    regexp -all -line {^X1 .* m=1 } $text
+} -result 2
+
 # garbled input
 
 test merge-no-width {a transistor without its width is refused} -body {
