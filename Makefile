@@ -48,10 +48,23 @@ signoff: build layout $(MERGED)
 	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
 	done
 
+PLOT_RUN := build/signoff/fmfskifstrip.sim.discriminator+powerup+waveform+limiter_ac/spec
+FULL_RUN ?= build/signoff/fmfskifstrip/spec
+PLOT_SOURCE := extracted limiter, other blocks schematic
+
+# The ss and ff discriminator curves are drawn only where a whole sign-off run
+# has left them in FULL_RUN, because the plots run every bench at tt alone.
 plots: layout $(MERGED)
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/plots/fmfsk_limiter_layout.png
-	$(SIGNOFF) sim signoff/fmfskifstrip.toml waveform --corner tt
-	gnuplot -e "data='build/signoff/fmfskifstrip.sim.waveform/spec/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'" scripts/plot_waveform.gp
+	$(SIGNOFF) sim -j 2 --samples 0 signoff/fmfskifstrip.toml discriminator powerup waveform limiter_ac --corner tt
+	gnuplot -e "data='$(PLOT_RUN)/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'; source='$(PLOT_SOURCE)'" scripts/plot_waveform.gp
+	gnuplot -e "data='$(PLOT_RUN)/limiter_ac/tt/limiter_response'; out='doc/plots/limiter_ac_tt.png'; source='extracted, tt'" scripts/plot_limiter_ac.gp
+	tclsh scripts/discriminator_curve.tcl $(PLOT_RUN)/discriminator/tt \
+	  $(wildcard $(FULL_RUN)/discriminator/ss $(FULL_RUN)/discriminator/ff) > build/discriminator_curve.dat
+	gnuplot -e "data='build/discriminator_curve.dat'; out='doc/plots/discriminator.png'; source='$(PLOT_SOURCE)'" scripts/plot_discriminator.gp
+	tclsh scripts/duty_track.tcl $(PLOT_RUN)/powerup/tt/powerup_lop 0.6 > build/powerup_duty_tt.dat
+	gnuplot -e "data='build/powerup_duty_tt.dat'; out='doc/plots/powerup_tt.png'; source='$(PLOT_SOURCE), tt'; \
+	  settle=$$(sed -n 's/^settle_us = //p' $(PLOT_RUN)/powerup/tt/post.log)" scripts/plot_powerup.gp
 
 CROSSINGS := signoff/crossings/crossings.toml
 

@@ -96,5 +96,11 @@ echo "flow_khz = $&flow_khz"
 echo "cell1_pole_mhz = $&cell1_pole_mhz"
 echo "cell2_pole_mhz = $&cell2_pole_mhz"
 echo "cell3_pole_mhz = $&cell3_pole_mhz"
+
+* response for the datasheet plot
+let phase_deg = 180 / pi * cph((v(limp) - v(limn)) / pin)
+set wr_singlescale
+set wr_vecnames
+wrdata limiter_response total phase_deg
 .endc
 .end

@@ -1,7 +1,7 @@
-# usage: gnuplot -e "data='FILE'; out='PNG'" scripts/plot_waveform.gp
+# usage: gnuplot -e "data='FILE'; out='PNG'; source='TEXT'" scripts/plot_waveform.gp
 set terminal pngcairo size 1000,760 font ",10"
 set output out
-set multiplot layout 3,2 title "Whole chain at tt, 1 mV peak at +3 kHz (schematic, waveform bench)"
+set multiplot layout 3,2 title "Whole chain at tt, 1 mV peak at +3 kHz (".source.", waveform bench)"
 set grid
 set key top right
 set xlabel "time (us)"
