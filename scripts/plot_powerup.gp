@@ -1,7 +1,7 @@
 # usage: gnuplot -e "data='FILE'; out='PNG'; settle=US; source='TEXT'" scripts/plot_powerup.gp
 set terminal pngcairo size 720,480 font ",10"
 set output out
-set title "Power-up, duty cycle of lop in each carrier period, 100 uV peak (".source.")"
+set title "Power-up, duty cycle of lop in each carrier period, 100 uV peak\n(".source.")"
 set grid
 set key top right
 set xlabel "time from the start of the 10 us supply ramp (us)"
