@@ -1,0 +1,497 @@
+FMFSKIFSTRIP datasheet
+======================
+
+FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulator for a 1.2 V pager or low-rate FSK receiver on IHP SG13G2. It is placed behind a ceramic IF filter of 1.5 kohm and delivers the demodulated baseband as a voltage at dout. Its demodulation constant is 14.7 mV/kHz at the typical corner, and the whole strip draws 88.4 uA from 1.2 V.
+
+The limiter is three gain cells with feedforward offset cancellation. Each cell has a crossed second pair whose gates see the cell's input through a pseudo-resistor and cap_cmim low-pass, so the cell amplifies the carrier and cancels its input offset below about 4 kHz. No coupling capacitor and no DC feedback loop around the limiter are needed. A limiting driver turns the limiter output into complementary rail-to-rail square waves, which drive an external tank through two on-chip 2 pF capacitors and switch a PMOS Gilbert-cell detector without a tail source. An rppd and cap_cmim low-pass of about 8 kHz and a five-transistor OTA buffer follow the detector. Every block is biased from one external 2 uA reference current.
+
+The IP has no clocked or digital state, no enable and no reset. It runs as soon as the supply and the reference current are present.
+
+Block diagram
+-------------
+
+::
+
+                 iref
+                  |
+             fmfsk_bias ----- vbn vbp vpr vcm vsw vtk (to every block)
+                                                          tkp   tkn   (external RLC to vtk)
+                                                           |     |
+    inp --+-[750]-vcm                                     Cq1   Cq2
+          |                                                |     |
+          +-> cell 1 -> cell 2 -> cell 3 -> fmfsk_driver --lop/lon, gp/gn--> fmfsk_detector --pdp--> fmfsk_filter --> dout
+    inn --+-[750]-vcm    (fmfsk_limiter)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - fmfsk_bias
+     - NMOS and PMOS mirrors from iref, the pseudo-resistor bias vpr, the input level vcm from a half gain cell, and 1:10 replicas of the detector's top device (vsw) and quad (vtk). It contains no loop, so it needs no start-up circuit.
+   * - fmfsk_limiter
+     - On-chip termination of 750 ohm from each input to vcm and three fmfsk_gain_cell in cascade, 23.6 dB each at the typical corner. This is the only drawn block.
+   * - fmfsk_driver
+     - One offset-cancelling input cell, a differential to single-ended stage coupled through 2 pF, a slicer and inverters. lop and lon swing rail to rail, gp and gn swing between vdd and vsw.
+   * - fmfsk_detector
+     - Quadrature capacitors Cq1 and Cq2 (2 pF each), a tail-less PMOS top pair switched by gp and gn, a PMOS quad on the tank nodes and 62 kohm rppd loads.
+   * - fmfsk_filter
+     - A 1 Mohm rppd and 19 pF cap_cmim low-pass on pdp, buffered by a unity-gain five-transistor OTA with a PMOS input pair.
+
+Pins
+----
+
+Levels are given at the typical corner unless stated. Signal levels at inp and inn are differential peak voltages at the pins. The DC levels of iref, inp, inn and vtk are operating points of the CI run's limiter_ac decks at tt, ss and ff, run again outside CI with the analysis cut to an operating point, and the tank swing comes from the waveform bench of `make plots` (see the figure under whole-chain waveforms).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Function and level
+   * - vdd
+     - supply
+     - 1.14 to 1.32 V, 1.2 V nominal.
+   * - vss
+     - ground
+     - 0 V, also the substrate.
+   * - iref
+     - input
+     - Reference current of 2 uA into the pin from a source referred to vdd. The pin is a diode-connected NMOS and sits at 0.265 V (0.192 V at ff, 0.341 V at ss). The testbenches load it with 2 pF, which stands for the pad and the source.
+   * - inp, inn
+     - input
+     - Differential IF input. Each pin is terminated on chip by 750 ohm rppd to vcm, which is 1.5 kohm differential and sets the input DC level at 0.669 V (0.683 V at ff, 0.705 V at ss). The source must be floating (ceramic filter or transformer) and carry no DC of its own. The benches cover 100 uV to 100 mV peak and a static differential offset of 20 mV.
+   * - tkp, tkn
+     - analog
+     - Quadrature tank nodes, each driven from lop or lon through its on-chip 2 pF Cq. Each pin takes a parallel L, C and R to vtk: 1 mH, 120.15 pF and 57.2 kohm (Q of 20), which with Cq and the quad's gates tune to 455 kHz at the typical corner. With a 1 mV peak input each pin swings 0.249 V peak against vtk.
+   * - vtk
+     - output
+     - Return level of the two tanks, 0.626 V (0.486 V at ss, 0.832 V at ff). It is decoupled on chip by 2.5 pF and must carry no other load.
+   * - dout
+     - output
+     - Demodulated output, single-ended. 0.285 V with the carrier at 455 kHz, rising 14.7 mV for every kHz above it. The rated load is 10 pF and 1 Mohm to vss.
+
+Operating conditions
+--------------------
+
+The IP is signed off at the three corners below, which the specification fixes. ss stresses headroom and bandwidth, and ff stresses the limiter's gain and the extractor corner. The tank and the source resistance are held at their nominal values at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - vdd
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 1.14 V
+     - -20 C
+     - worst case (wcs)
+   * - ff
+     - fast
+     - 1.32 V
+     - 70 C
+     - best case (bcs)
+
+Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures below include 20 fixed-seed mismatch samples at each corner, and every other figure is nominal.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model have no run yet.
+
+In that commit every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:
+
+- extracted: the limiter alone, from its extracted netlist.
+- mixed: the extracted limiter together with schematic blocks (the whole strip, or the limiter and driver in the extractor bench).
+- schematic: a bench without the limiter.
+- model: the behavioural model.
+
+Note that signoff's own table and values.csv label every row of the models configuration "schematic", although the deck of each run folder holds the extracted limiter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 17 8 10 21
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source
+     - Run
+     - State
+   * - lim_gain, limiter gain at 455 kHz
+     - at least 60 dB
+     - 70.94 dB
+     - 63.96 dB (ff)
+     - extracted
+     - CI 7fefe39, models
+     - met
+   * - lim_gain_drawn, the same on the drawn limiter's own bench (limiter_drawn)
+     - at least 60 dB
+     - 70.94 dB
+     - 63.96 dB (ff)
+     - extracted
+     - CI 7fefe39, drawn limiter
+     - met
+   * - lim_fhigh, upper -3 dB corner
+     - at least 2.5 MHz
+     - 3.131 MHz
+     - 2.740 MHz (ss)
+     - extracted
+     - CI 7fefe39, models
+     - met
+   * - lim_flow, lower -3 dB corner
+     - at most 20 kHz
+     - 5.099 kHz
+     - 10.04 kHz (ff)
+     - extracted
+     - CI 7fefe39, models
+     - met
+   * - lim_flow_mismatch (own), lower corner over 20 samples a corner
+     - at most 20 kHz
+     - 3.351 to 110.7 kHz
+     - 110.7 kHz (tt sample 1)
+     - extracted
+     - CI 7fefe39, models
+     - not met: 57 of 60 samples. tt sample 1 and ss samples 1 and 4 (80.52 and 46.37 kHz) miss
+   * - duty, 100 uV peak with 20 mV static offset, 20 samples a corner
+     - 45 to 55 %
+     - 46.77 to 57.34 %
+     - 71.04 % (ss sample 10)
+     - mixed
+     - CI 7fefe39, models
+     - not met: 53 of 60 samples. tt sample 16 and ss samples 10, 13, 16 and 20 miss, ss samples 5 and 14 give no figure
+   * - demod_kd, demodulation constant
+     - at least 10 mV/kHz
+     - 14.72 mV/kHz
+     - 13.43 mV/kHz (ff)
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - demod_linearity, residual from the best-fit line over +-6 kHz
+     - at most 5 % of span
+     - 1.384 %
+     - 1.506 % (ss)
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - supply_current, 1.2 V, 27 C
+     - at most 120 uA (goal 100 uA)
+     - 88.36 uA
+     - tt only
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - fsk2_tt, 2-FSK record at 3.2 kb/s, +-10 kHz, 100 uV peak
+     - 0 bit errors
+     - 0 of 12 bits
+     - tt only
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - buffer_pm, buffer phase margin with the rated load
+     - at least 60 deg
+     - 93.71 deg
+     - 93.46 deg (ss)
+     - schematic
+     - CI 7fefe39, models
+     - met
+   * - fsk4_sep, adjacent 4-FSK level separation
+     - at least 25 mV
+     -
+     -
+     - model
+     - none
+     - not built yet
+   * - model_kd_error, model against transistors
+     - at most 10 %
+     -
+     -
+     - model
+     - none
+     - not built yet
+   * - lim_noise (stretch), input noise at 455 kHz
+     - at most 40 nV/rtHz
+     - 31.72 nV/rtHz
+     - 34.78 nV/rtHz (ff)
+     - extracted
+     - CI 7fefe39, models
+     - met
+   * - sensitivity (stretch), 1e-3 bit errors
+     - at most 15 uV rms
+     -
+     -
+     - model
+     - none
+     - not built yet
+   * - buffer_following (own), dout against the filtered pdp at +-10 kHz
+     - at most 5 mV
+     - 24.72 mV
+     - 24.72 mV (tt)
+     - mixed
+     - CI 7fefe39, models
+     - not met, out of reach with the five-transistor OTA
+   * - extractor_shift (own), stored level against its input mean, 100 mV carrier
+     - at most 30 mV
+     - 9.885 mV
+     - 22.66 mV (ss)
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - extractor_margin (own), pair B Vds minus Vdsat under 100 mV
+     - at least 0 mV
+     - 39.27 mV
+     - 4.943 mV (ff)
+     - mixed
+     - CI 7fefe39, models
+     - met
+   * - powerup_settle (own), duty within 45 to 55 % after a 10 us ramp
+     - at most 1000 us
+     - 223.3 us
+     - 476.0 us (ss)
+     - mixed
+     - CI 7fefe39, models
+     - met
+
+Rows marked (own) are the project's and go beyond the specification. The specification asks for lim_noise on the schematic, and in this run it was taken on the extracted limiter. Because the extraction holds no wire resistance, that figure contains no wiring noise.
+
+The duty figures at ss that are missing come from two samples whose operating point fell back to ngspice's transient operating point. Their extractors start uncharged, and lop toggles too few times within the 40 us record for the measurement.
+
+Further figures of the same run, without a limit of their own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - dout at -10 kHz and +10 kHz (V)
+     - 0.1556, 0.4130
+     - 0.1698, 0.4457
+     - 0.1389, 0.3731
+     - deviation
+   * - output filter corner (kHz)
+     - 7.955
+     - 6.628
+     - 9.732
+     - buffer_loop
+   * - buffer unity-gain frequency (kHz)
+     - 312.8
+     - 334.9
+     - 298.7
+     - buffer_loop
+   * - limiter supply current, no signal (uA)
+     - 49.94
+     - 44.30
+     - 56.66
+     - limiter_ac
+   * - extractor margin with a 1 mV carrier (mV)
+     - 33.04
+     - 51.90
+     - 5.610
+     - extractor
+
+Discriminator curve
+-------------------
+
+The discriminator bench runs the whole strip at five steady carriers, each from its own operating point, with 1 mV peak at the pins. dout is averaged over whole carrier periods after 150 us. The demodulation constant is the least-squares slope of the five levels, and the linearity figure is the largest residual from that line as a share of the line's change over the 12 kHz span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier offset
+     - dout, tt
+     - dout, ss
+     - dout, ff
+   * - -6 kHz
+     - 0.1974 V
+     - 0.2159 V
+     - 0.1754 V
+   * - -3 kHz
+     - 0.2385 V
+     - 0.2608 V
+     - 0.2121 V
+   * - 0
+     - 0.2852 V
+     - 0.3112 V
+     - 0.2544 V
+   * - +3 kHz
+     - 0.3315 V
+     - 0.3604 V
+     - 0.2969 V
+   * - +6 kHz
+     - 0.3718 V
+     - 0.4028 V
+     - 0.3344 V
+   * - slope
+     - 14.72 mV/kHz
+     - 15.78 mV/kHz
+     - 13.43 mV/kHz
+
+The centre level moves with the detector's rppd loads and its 10 uA current, from 0.254 V at ff to 0.311 V at ss, so a receiver must slice dout against its own mean (as the fsk2 bench does) and never against a fixed level.
+
+.. figure:: plots/discriminator.png
+
+   dout against the carrier offset, mixed. The tt curve comes from the discriminator bench run by `make plots` on commit 8f4800e, whose printed figures equal those of the CI run, and the ss and ff curves from the CI run of commit 7fefe39.
+
+Limiter response
+----------------
+
+The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with the bias block and the driver as load, and takes the small-signal response from limp and limn. The response has a lower corner where the offset extractors take over and an upper corner set by the three cell poles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - gain of cells 1, 2, 3 (dB)
+     - 23.65, 23.64, 23.65
+     - 25.34, 25.34, 25.31
+     - 21.50, 20.93, 21.53
+   * - pole of cells 1, 2, 3 (MHz)
+     - 6.554, 6.617, 6.503
+     - 5.811, 5.876, 5.591
+     - 7.710, 8.269, 8.105
+   * - tail level of cells 1, 2, 3 (V)
+     - 0.389, 0.395, 0.387
+     - 0.345, 0.353, 0.342
+     - 0.471, 0.479, 0.471
+   * - output level of cells 1, 2, 3 (V)
+     - 0.677, 0.668, 0.679
+     - 0.714, 0.701, 0.718
+     - 0.692, 0.683, 0.692
+
+.. figure:: plots/limiter_ac_tt.png
+
+   Gain and phase of limp - limn over inp - inn at tt, extracted limiter, from the limiter_ac bench run by `make plots` on commit 8f4800e. Its printed figures equal those of the CI run.
+
+The limiter's gain depends strongly on mismatch, because no cell has a level control and each cell's own offset reaches the next cell with a DC gain of about 20. The specification holds lim_gain and lim_fhigh at the nominal corners only. The 20 mismatch samples that the CI run made for lim_flow_mismatch give the spread below, which a receiver design must allow for. The upper corner also falls below 2.5 MHz in one sample at tt (2.468 MHz) and three at ss (2.152 to 2.430 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Over 20 samples
+     - tt
+     - ss
+     - ff
+   * - gain at 455 kHz (dB)
+     - 36.35 to 69.85
+     - 20.12 to 74.94
+     - 46.19 to 62.19
+   * - samples below 60 dB
+     - 6
+     - 7
+     - 18
+   * - upper corner (MHz)
+     - 2.468 to 6.094
+     - 2.152 to 3.460
+     - 3.568 to 10.12
+   * - lower corner (kHz)
+     - 3.351 to 110.7
+     - 2.909 to 80.52
+     - 6.126 to 16.77
+
+Supply current
+--------------
+
+The supply bench runs the whole strip at tt with an ammeter in the supply of each block. The figures are averages over the last 22 us of the idle and of the carrier interval (1 mV peak at the pins), and the bias figure includes the 2 uA of iref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current with carrier
+   * - fmfsk_limiter
+     - 50.14 uA
+   * - fmfsk_driver
+     - 14.27 uA
+   * - fmfsk_bias, with iref
+     - 12.11 uA
+   * - fmfsk_detector
+     - 9.752 uA
+   * - fmfsk_filter
+     - 2.076 uA
+   * - total with carrier
+     - 88.36 uA
+   * - total without signal
+     - 85.06 uA
+
+The supply current is specified at tt only, and the supply bench was not run at ss or ff. The limiter alone draws 44.30 uA at ss and 56.66 uA at ff without signal (limiter_ac).
+
+Power-up
+--------
+
+The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV peak carrier at the pins from the start, and runs the whole strip for 1,050 us. The settling time is the time after which the duty cycle of lop stays within 45 to 55 % for the rest of the record. It reads 223.3 us at tt, 476.0 us at ss and 69.40 us at ff. At tt lop starts to toggle about 19 us after the start of the ramp with a duty cycle near 99 %, which then swings between 37.4 and 55.3 % while the offset extractors charge their 4 pF capacitors through the pseudo-resistors (design notes, power-up at ss), and rests at 49.5 % from about 500 us.
+
+.. figure:: plots/powerup_tt.png
+
+   Duty cycle of lop in each carrier period after the start of the supply ramp, mixed, tt, from the powerup bench run by `make plots` on commit 8f4800e. Its settling time equals that of the CI run.
+
+Layout
+------
+
+Only fmfsk_limiter is drawn. It measures 299.3 um by 401.4 um, 120,145 um2, and is free of DRC errors and matches its schematic in LVS (CI run of commit 7fefe39, drawn limiter's configuration). That DRC run leaves out the density rules, because the configuration does not ask for them on this cell, and signoff runs no antenna rules. The planted fault straight_cross_in_layout, a straight wiring of pair B in cell 2, is caught by LVS in the same run. The extraction holds capacitance only, and signoff's wiring figure for it is 2,397 fF. The bias, driver, detector and filter have no layout, so the area of the whole IP is not known.
+
+.. figure:: plots/fmfsk_limiter_layout.png
+
+   The drawn limiter (build/fmfsk_limiter.gds of commit 7fefe39), drawn by `make plots`. The three gain cells stand side by side, with the extractor capacitors above the transistor rows of each cell.
+
+Whole-chain waveforms
+---------------------
+
+.. figure:: plots/chain_waveform_tt.png
+
+   Limiter output, driver outputs, tank, detector and buffer output with 1 mV peak at +3 kHz, mixed, tt, from the waveform bench run by `make plots` on commit 8f4800e. The limiter output swings 0.363 V peak differential.
+
+Not built and not met
+---------------------
+
+The items below are open in commit 7fefe39. None of them is waived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - State and reason
+   * - Verilog-A model (fsk4_sep, model_kd_error) and the 4-FSK plot
+     - Not built yet. The model and its bench, which are to take their parameters from block simulations at each corner, are not part of commit 7fefe39, so no bench prints fsk4_sep_mv or kd_error_pct and no 4-FSK record or plot exists.
+   * - sensitivity (stretch)
+     - Not built yet. It needs the complex-envelope form of the model and its 10,000-bit record.
+   * - duty
+     - Not met. 5 of 60 samples miss and 2 give no figure (see above). The pending list puts the misses down to the limiter's gain spread under mismatch (limiter level control below) and the missing figures to the whole-chain operating point at ss, which falls back to a transient one in some samples. Its text counts an earlier run (2 misses and 4 samples without a figure).
+   * - lim_flow_mismatch (own)
+     - Not met. 3 of 60 samples read 46.37 to 110.7 kHz, while their gain (68.9 to 74.9 dB) and upper corner (2.43 to 3.10 MHz) are normal. Their cause has not been analysed. The reason on the pending list describes an earlier run, in which sample 16 gave no figure at any corner, and in this run every sample gave one.
+   * - limiter level control
+     - Not built. The gain cells have no level control, which causes the gain spread above. Two attempts are recorded in the design notes (gain under mismatch) and were not taken in.
+   * - buffer_following (own)
+     - Not met and out of reach. The five-transistor OTA that the specification names has a loop gain near 20 into the rated 1 Mohm, so dout sits 24 to 25 mV below the filtered detector output. Three attempts are recorded, and every dout figure above already contains this offset.
+   * - limiter gain at the ff crossing
+     - At ff, 70 C and 1.14 V the extracted limiter gives 61.33 dB (signoff sim of limiter_ac on commit 5f37aa9, whose layout is that of 7fefe39). This is inside the specification's 60 dB but below the 64 dB that the project holds the limiter to at every corner (corner records, crossings).
+   * - planted faults uncrossed_cancel_pair and small_quad_cap
+     - Not built yet. straight_cross_in_layout is built and caught.
+   * - layout of the bias, driver, detector and filter
+     - Not drawn. Only the limiter is drawn, so the other blocks are judged on their schematics with estimated wire loads.
+   * - own script measuring LU.b and the wide-metal spacing
+     - Not built. The layout script draws both rules by construction, and the kit's DRC deck that signoff runs on the drawn limiter measures both.
+   * - logic bench, reset test, place and route
+     - Not applicable, because the IP has no clocked or digital state.
+
+Outside the sign-off corners
+----------------------------
+
+The corner records hold two sets of runs made outside CI, each once with signoff sim and without mismatch. They are not part of the CI run above. At the crossings of process, temperature, supply and passives, every block worked and every row run there was met on the schematic (commit 7ae20ac). limiter_ac run again on the extracted limiter (commit 5f37aa9) met lim_gain, lim_fhigh and lim_flow at every crossing, with its lowest gain, 61.33 dB, at ff, 70 C and 1.14 V. A 2 ms run under a 100 mV peak carrier (extractor_long, schematic, commit 7ae20ac) settled every stored level within 1.1 mV of its input at tt, ss and ff.
