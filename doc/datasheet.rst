@@ -1,9 +1,9 @@
 FMFSKIFSTRIP datasheet
 ======================
 
-FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulator for a 1.2 V pager or low-rate FSK receiver on IHP SG13G2. It is placed behind a ceramic IF filter of 1.5 kohm and delivers the demodulated baseband as a voltage at dout. Its demodulation constant is 14.7 mV/kHz at the typical corner, and the whole strip draws 88.4 uA from 1.2 V.
+FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulator for a 1.2 V pager or low-rate FSK receiver on IHP SG13G2. It is placed behind a ceramic IF filter of 1.5 kohm and delivers the demodulated baseband as a voltage at dout. Its demodulation constant is 14.7 mV/kHz at the typical corner, and the whole strip draws 88.4 uA from 1.2 V at 27 C.
 
-The limiter is three gain cells with feedforward offset cancellation. Each cell has a crossed second pair whose gates see the cell's input through a pseudo-resistor and cap_cmim low-pass, so the cell amplifies the carrier and cancels its input offset below about 4 kHz. No coupling capacitor and no DC feedback loop around the limiter are needed. A limiting driver turns the limiter output into complementary rail-to-rail square waves, which drive an external tank through two on-chip 2 pF capacitors and switch a PMOS Gilbert-cell detector without a tail source. An rppd and cap_cmim low-pass of about 8 kHz and a five-transistor OTA buffer follow the detector. Every block is biased from one external 2 uA reference current.
+The limiter is three gain cells with feedforward offset cancellation. Each cell has a crossed second pair whose gates see the cell's input through a pseudo-resistor and cap_cmim low-pass, so the cell amplifies the carrier and cancels its input offset below about 4 kHz. No coupling capacitor and no DC feedback loop around the limiter are needed. A limiting driver turns the limiter output into complementary rail-to-rail square waves, which drive two external tanks through on-chip 2 pF capacitors and switch a PMOS Gilbert-cell detector without a tail source. An rppd and cap_cmim low-pass of about 8 kHz and a five-transistor OTA buffer follow the detector. Every block is biased from one external 2 uA reference current.
 
 The IP has no clocked or digital state, no enable and no reset. It runs as soon as the supply and the reference current are present.
 
@@ -101,6 +101,8 @@ The IP is signed off at the three corners below, which the specification fixes. 
      - 1.32 V
      - 70 C
      - best case (bcs)
+
+The supply range is 1.14 to 1.32 V and the temperature range -20 to 70 C. Every testbench drives iref with 2 uA, every bench with the limiter feeds its inputs from a floating 1.5 kohm source, and every bench with the filter loads dout with 10 pF and 1 Mohm. The benches with the detector carry the tanks given under pins.
 
 Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures below include 20 fixed-seed mismatch samples at each corner, and every other figure is nominal.
 
