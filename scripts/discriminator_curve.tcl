@@ -1,6 +1,4 @@
 # usage: tclsh scripts/discriminator_curve.tcl RUN_DIR...
-# Writes one gnuplot data block for each run folder of the discriminator
-# bench, from the levels that post_discriminator.tcl printed in its post.log.
 
 proc read_levels {directory} {
     set path [file join $directory post.log]

@@ -1,6 +1,4 @@
 # usage: tclsh scripts/duty_track.tcl WRDATA_FILE LEVEL
-# Prints the duty cycle of every whole period of the first data column as
-# time (us) at the period's centre and duty (%).
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign $argv path level
