@@ -148,7 +148,7 @@ Time step failure at node iref
 Layout
 ------
 
-The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times, 4 um apart. Each transistor group is a row of kit devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. Every device is a single finger except the cascodes, which are two-finger devices with the cell output on the shared middle drain. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The row of pairs A starts at the left and carries the cascodes and the output clamps at its right end, next to the output spines, and every other row ends at the right. The feedback resistors of the extractors stand beside the loads, so that neither the input nor the output spines run past them. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies at the right end of the n-well row of the bleed sources. The limiter measures 299.1 um by 401.4 um (signoff's area figure is 120,140 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
+The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times, 4 um apart. Each transistor group is a row of kit devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. Every device is a single finger except the cascodes, which are two-finger devices with the cell output on the shared middle drain. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The row of pairs A starts at the left and carries the cascodes and the output clamps at its right end, next to the output spines, and every other row ends at the right. The feedback resistors of the extractors stand beside the loads, so that neither the input nor the output spines run past them. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies at the right end of the n-well row of the bleed sources. The limiter measures 299.3 um by 401.4 um (signoff's area figure is 120,145 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
 
 The device sizes are one table at the top of the script. Finger count, finger width and length of every group and the segment count of every resistor follow from it. Before drawing, the script compares the table with w, l and ng in cells/fmfsk_limiter.sp, cells/fmfsk_gain_cell.sp and cells/fmfsk_pseudo_res.sp and stops with a list of the differences, because LVS does not compare resistor lengths. A resized device therefore takes two edits, its netlist line and its table entry.
 

@@ -40,7 +40,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.3 mV | 4.9 mV (ff) | extracted limiter | met |
 | powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 223.3 us | 476.0 us (ss) | extracted limiter, other blocks schematic | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The extracted limiter's gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 299.1 um by 401.4 um and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The extracted limiter's gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 299.3 um by 401.4 um and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
@@ -48,7 +48,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 |---|---|
 | `make` | generates the 2-FSK source card, then runs the typical-corner demonstration (the discriminator curve and the 2-FSK record at tt) and prints their table |
 | `make layout` | draws the limiter with Magic from layout/fmfsk_limiter.tcl and writes build/fmfsk_limiter.gds |
-| `make plots` | runs the waveform bench at tt and redraws doc/plots/chain_waveform_tt.png and the layout picture |
+| `make plots` | runs the discriminator, powerup, waveform and limiter_ac benches at tt and redraws the datasheet's plots in doc/plots/ (the ss and ff discriminator curves come from a whole sign-off run left in build/, or from FULL_RUN) |
 | `make crossings` | runs the shortest benches at the crossings and at the skewed corners sf and fs (outside CI) |
 | `make extractor-settling` | runs the 2 ms strong-carrier extractor bench at tt, ss and ff (outside CI) |
 | `make test` | the own tests (`tclsh tests/run.tcl`), then the limiter's extraction with its fingers folded (build/fmfsk_limiter.merged.spice) and `signoff run` on each configuration in signoff/ |
@@ -76,8 +76,8 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 | scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, and the step that folds the extracted limiter's parallel fingers into one device each |
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
-| tests/ | tests of the measurement scripts and of the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
-| doc/ | design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
+| tests/ | tests of the measurement scripts, the plot data and the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| doc/ | the datasheet, design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
 
