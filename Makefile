@@ -6,15 +6,23 @@ LAYOUT := build/fmfsk_limiter.gds
 MERGED := build/fmfsk_limiter.merged.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/fmfskifstrip.sim.discriminator+fsk2
+OPENVAF ?= openvaf
+MODEL := build/model/fmfskifstrip.osdi
 
-.PHONY: all build layout demo test unit signoff plots crossings extractor-settling clean
+.PHONY: all build model layout demo test unit signoff plots crossings extractor-settling clean
 
 all: build demo
 
-build: benches/fsk2_source.inc
+build: benches/fsk2_source.inc model
 
 benches/fsk2_source.inc: scripts/fsk2.tcl
 	tclsh scripts/fsk2.tcl source > $@
+
+model: $(MODEL)
+
+$(MODEL): model/fmfskifstrip.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 layout: $(LAYOUT)
 
@@ -41,7 +49,7 @@ test: build unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: build layout $(MERGED)
+signoff: build $(MODEL) layout $(MERGED)
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
