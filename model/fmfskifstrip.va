@@ -60,16 +60,17 @@ module fmfsk_detector_va(lop, lon, tkp, tkn, pdp);
 
     parameter real supply = 1.2 from (0:inf);
     parameter real current = 10e-6 from (0:inf);
-    parameter real load = 62e3 from (0:inf);
-    parameter real steer = 1.0 from (0:1];
-    parameter real scale = 0.07 from (0:inf);
+    parameter real centre = 0.3 from (0:inf);
+    parameter real slope = 3.0 from (0:inf);
+    parameter real swing = 0.3 from (0:inf);
 
-    real commutate;
+    real commutate, load;
 
     analog begin
         // the top switch follows lop, which swings rail to rail
         commutate = tanh(20.0 * V(lop, lon) / supply);
-        I(pdp) <+ V(pdp) / load - 0.5 * current * (1.0 + commutate * steer * tanh(V(tkp, tkn) / scale));
+        load = 2.0 * centre / current;
+        I(pdp) <+ (V(pdp) - centre - commutate * swing * tanh(slope * V(tkp, tkn) / swing)) / load;
     end
 endmodule
 

@@ -171,9 +171,9 @@ echo \"node_$state = \$&node\"
 }
 dict with detector {
     set detector_current $current_1
-    set detector_load [expr {2.0 * $centre_1 / $current_1}]
-    set detector_steer [expr {0.5 * ($upper_1 - $lower_1) / $centre_1}]
-    set detector_scale [expr {0.5 * ($upper_1 - $lower_1) / $slope_1}]
+    set detector_centre $centre_1
+    set detector_slope $slope_1
+    set detector_swing [expr {0.5 * ($upper_1 - $lower_1)}]
     set quad_capacitance [expr {0.5 * ($coupling_0 + $coupling_1)}]
     set gate_capacitance [expr {0.5 * ($node_0 + $node_1) - $quad_capacitance}]
     set tank_level $vtk_1
@@ -228,9 +228,9 @@ foreach cell {1 2 3} {
 }
 report driver_delay_ns [expr {1e9 * $driver_delay}]
 report detector_current_ua [expr {1e6 * $detector_current}]
-report detector_load_kohm [expr {1e-3 * $detector_load}]
-report detector_steer $detector_steer
-report detector_scale_mv [expr {1e3 * $detector_scale}]
+report detector_centre_v $detector_centre
+report detector_slope $detector_slope
+report detector_swing_v $detector_swing
 report quad_cap_pf [expr {1e12 * $quad_capacitance}]
 report gate_cap_pf [expr {1e12 * $gate_capacitance}]
 report filter_resistance_kohm [expr {1e-3 * $filter_resistance}]
@@ -282,7 +282,7 @@ rtn inn vcm 750
 vtk vtk 0 $tank_level
 $cells
 .model driver fmfsk_driver_va supply={vdd} delay=[format %.6g $driver_delay]
-.model detector fmfsk_detector_va supply={vdd} current=[format %.6g $detector_current] load=[format %.6g $detector_load] steer=[format %.6g $detector_steer] scale=[format %.6g $detector_scale]
+.model detector fmfsk_detector_va supply={vdd} current=[format %.6g $detector_current] centre=[format %.6g $detector_centre] slope=[format %.6g $detector_slope] swing=[format %.6g $detector_swing]
 .model filter fmfsk_filter_va resistance=[format %.6g $filter_resistance] capacitance=[format %.6g $filter_capacitance] gain=[format %.6g $buffer_gain] offset=[format %.6g $buffer_offset]
 n1 inp inn o1p o1n cell1
 n2 o1p o1n o2p o2n cell2
