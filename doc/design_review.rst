@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - The model's tank detunes at 25 steps a period, and a 10,000-bit passband record is too long.
      - medium
-     - Not built yet. Every tank transient in the benches uses a 22 ns maximum step, a hundredth of the carrier period. The model and its steady-carrier test are on the pending list.
-     - model (pending)
+     - Every tank transient in the benches uses a 22 ns maximum step, a hundredth of the carrier period. The passband model runs at a hundredth of the period of the highest carrier in each record, and its steady-carrier test holds the tank phase slope within 1 % of 2Q/f0. The complex-envelope form is not built yet and stays on the pending list with the sensitivity.
+     - model (rows model_step and model_phase_slope)
    * - R11
      - At ss the 0.53 V output level must hold the next pair's VGS and tail with about 30 mV to spare.
      - medium
@@ -177,8 +177,8 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V8
      - The five-transistor OTA's gain of about 0.93 costs about 6.5 % of kd.
      - medium
-     - Unchanged. The row stays out of reach and listed, and the model must carry the gain.
-     - deviation
+     - Unchanged. The row stays out of reach and listed. The model carries the buffer gain measured into the rated load at each corner (0.925 to 0.931).
+     - deviation, model
    * - V9
      - A cascode-gate diode at 1/20 of the cascode's density puts the summing node below the tail.
      - high

@@ -16,7 +16,7 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit f0c2459 (8 cores, empty HOME), which carries the redrawn limiter. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end. No figure comes from the model, which is not built yet.
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit f0c2459 (8 cores, empty HOME), which carries the redrawn limiter. The models configuration simulates every block as a transistor-level schematic with estimated wire loads (ngspice 45, the kit's models), and its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) judges the extracted layout and gives SIGNOFF PASS. Every nominal operating point converged without ngspice's transient fallback, and every transient ran to its end.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
@@ -30,8 +30,10 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 88.4 uA | tt only | schematic | met |
 | fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 bits | tt only | schematic | met |
 | buffer_pm, buffer phase margin | at least 60 deg | 93.7 deg | 93.5 deg (ss) | schematic | met |
-| fsk4_sep, model | at least 25 mV | | | | open: model not built |
-| model_kd_error, model against transistors | at most 10 % | | | | open: model not built |
+| fsk4_sep, model | at least 25 mV | 43.99 mV | 38.80 mV (ff) | model | met in the model bench run of commit c0e26c4 (Model parameters) |
+| model_kd_error, model against transistors | at most 10 % | 5.79 % | 5.80 % (ss) | model against schematic blocks and the extracted limiter | met in the same run |
+| model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.24 % | 0.45 % (ss) | model | met in the same run |
+| model_step (own), model steps per carrier period | at least 100 | 100.0 | 100.0 | model | met in the same run |
 | lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | schematic | met |
 | sensitivity (stretch) | at most 15 uV rms | | | | not built |
 | lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 4.3 to 10.6 kHz | 19.2 kHz (ss sample 8), no figure in sample 16 at each corner | schematic | open |
@@ -46,7 +48,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 
 | command | what it does |
 |---|---|
-| `make` | generates the 2-FSK source card, then runs the typical-corner demonstration (the discriminator curve and the 2-FSK record at tt) and prints their table |
+| `make` | generates the 2-FSK source card and compiles the Verilog-A model with OpenVAF (build/model), then runs the typical-corner demonstration (the discriminator curve and the 2-FSK record at tt) and prints their table |
 | `make layout` | draws the limiter with Magic from layout/fmfsk_limiter.tcl and writes build/fmfsk_limiter.gds |
 | `make plots` | runs the waveform bench at tt and redraws doc/plots/chain_waveform_tt.png and the layout picture |
 | `make crossings` | runs the shortest benches at the crossings and at the skewed corners sf and fs (outside CI) |
@@ -64,6 +66,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | IHP SG13G2 kit under $PDK_ROOT | sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, cparasitic |
 | Magic 8.3 with the kit's tech files, netgen, KLayout and its Python module | the limiter layout, its DRC, LVS and extraction (`$PYTHON_EXE` adds the resistor layers that Magic omits) |
+| OpenVAF | compiles the behavioural model (model/fmfskifstrip.va) into the OSDI library that ngspice loads |
 | GNU make | build and test entry points |
 | gnuplot | the datasheet plots (`make plots`), outside CI |
 
@@ -72,12 +75,13 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.2 uA, driver
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, fmfsk_top wires them |
+| model/ | the Verilog-A behavioural model, one module for each block |
 | benches/ | the ngspice testbenches, one for each figure group, with the board parts (termination, tanks, load) in board.inc |
-| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, and the step that folds the extracted limiter's parallel fingers into one device each |
+| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, the model bench with its measurements (4-FSK level separation, tank phase), and the step that folds the extracted limiter's parallel fingers into one device each |
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
 | tests/ | tests of the measurement scripts and of the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
-| doc/ | design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
+| doc/ | design review table, design notes, the model parameters at each corner, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
 
@@ -85,8 +89,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 
 | item | reason |
 |---|---|
-| Verilog-A model (rows fsk4_sep and model_kd_error) | not built yet. The model bench will take its parameters from block simulations at each corner |
-| sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet |
+| sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet. The passband model and its bench are built (Model parameters) |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. A level loop has been tried and is recorded in the design notes |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB at ff, 70 C and 1.14 V, below the 64 dB that it is to hold at every corner, and the extracted limiter has not been simulated there |
