@@ -109,7 +109,7 @@ Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model have no run yet.
+Every figure in this section comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model come from the model bench run at tt, ss and ff with signoff sim on commit c0e26c4, which has the same circuit and layout (Model parameters).
 
 In that commit every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:
 
@@ -210,18 +210,18 @@ Note that signoff's own table and values.csv label every row of the models confi
      - met
    * - fsk4_sep, adjacent 4-FSK level separation
      - at least 25 mV
-     -
-     -
+     - 43.99 mV
+     - 38.80 mV (ff)
      - model
-     - none
-     - not built yet
+     - model bench, c0e26c4
+     - met
    * - model_kd_error, model against transistors
      - at most 10 %
-     -
-     -
-     - model
-     - none
-     - not built yet
+     - 5.79 %
+     - 5.80 % (ss)
+     - model against mixed
+     - model bench, c0e26c4
+     - met
    * - lim_noise (stretch), input noise at 455 kHz
      - at most 40 nV/rtHz
      - 31.72 nV/rtHz
@@ -470,8 +470,8 @@ The items below are open in commit 7fefe39. None of them is waived.
 
    * - Item
      - State and reason
-   * - Verilog-A model (fsk4_sep, model_kd_error) and the 4-FSK plot
-     - Not built yet. The model and its bench, which are to take their parameters from block simulations at each corner, are not part of commit 7fefe39, so no bench prints fsk4_sep_mv or kd_error_pct and no 4-FSK record or plot exists.
+   * - 4-FSK plot
+     - Not made yet. The model bench prints the least level separation of its 4-FSK record (Model parameters) but writes no record for a plot.
    * - sensitivity (stretch)
      - Not built yet. It needs the complex-envelope form of the model and its 10,000-bit record.
    * - duty
