@@ -109,7 +109,7 @@ Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model come from the model bench run at tt, ss and ff with signoff sim on commit c0e26c4, which has the same circuit and layout (Model parameters).
+Every figure in this section except the model rows comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model come from the model bench run at tt, ss and ff with signoff sim on commit c0e26c4, which has the same circuit and layout (Model parameters).
 
 In that commit every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:
 
