@@ -238,8 +238,10 @@ report filter_cap_pf [expr {1e12 * $filter_capacitance}]
 report buffer_gain $buffer_gain
 report buffer_offset_mv [expr {1e3 * $buffer_offset}]
 
-# transistor demodulation constant
-set log [run_deck transistors "$whole_chain
+# steady carriers at each offset, dout written to PREFIX_OFFSET
+proc carrier_sweep {name chain prefix} {
+    global offsets step record
+    run_deck $name "$chain
 .param offset=0
 vsig sp sn dc 0 sin(0 2m {carrier + offset})
 .save v(dout)
@@ -250,9 +252,13 @@ foreach hz $offsets
   alterparam offset=\$hz
   reset
   tran $step $record
-  wrdata transistors_\$hz v(dout)
+  wrdata ${prefix}_\$hz v(dout)
 end
-.endc"]
+.endc"
+}
+
+# transistor demodulation constant
+carrier_sweep transistors $whole_chain transistors
 
 proc carrier_levels {prefix} {
     global folder offsets carrier settled
@@ -296,20 +302,7 @@ n5 lop lon tkp tkn pdp detector
 n6 pdp dout filter"
 
 # model demodulation constant
-set log [run_deck model_carriers "$model_chain
-.param offset=0
-vsig sp sn dc 0 sin(0 2m {carrier + offset})
-.save v(dout)
-.control
-set wr_singlescale
-set wr_vecnames
-foreach hz $offsets
-  alterparam offset=\$hz
-  reset
-  tran $step $record
-  wrdata model_\$hz v(dout)
-end
-.endc"]
+carrier_sweep model_carriers $model_chain model
 set model_levels [carrier_levels model]
 set model_kd [model::demodulation_constant $offsets $model_levels]
 
