@@ -56,17 +56,18 @@ signoff: build $(MODEL) layout $(MERGED)
 	  $(SIGNOFF) run $$config 2>&1 | tee build/ci/$$name.log; \
 	done
 
-PLOT_RUN := build/signoff/fmfskifstrip.sim.discriminator+powerup+waveform+limiter_ac/spec
+PLOT_RUN := build/signoff/fmfskifstrip.sim.discriminator+powerup+waveform+limiter_ac+model/spec
 FULL_RUN ?= build/signoff/fmfskifstrip/spec
 PLOT_SOURCE := extracted limiter, other blocks schematic
 
 # The ss and ff discriminator curves are drawn only where a whole sign-off run
 # has left them in FULL_RUN, because the plots run every bench at tt alone.
-plots: layout $(MERGED)
+plots: layout $(MERGED) $(MODEL)
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/plots/fmfsk_limiter_layout.png
-	$(SIGNOFF) sim -j 2 --samples 0 signoff/fmfskifstrip.toml discriminator powerup waveform limiter_ac --corner tt
+	$(SIGNOFF) sim -j 2 --samples 0 signoff/fmfskifstrip.toml discriminator powerup waveform limiter_ac model --corner tt
 	gnuplot -e "data='$(PLOT_RUN)/waveform/tt/chain_waveform'; out='doc/plots/chain_waveform_tt.png'; source='$(PLOT_SOURCE)'" scripts/plot_waveform.gp
 	gnuplot -e "data='$(PLOT_RUN)/limiter_ac/tt/limiter_response'; out='doc/plots/limiter_ac_tt.png'; source='extracted, tt'" scripts/plot_limiter_ac.gp
+	gnuplot -e "data='$(PLOT_RUN)/model/tt/model_fsk4_levels'; out='doc/plots/fsk4_levels_tt.png'; source='model, tt'" scripts/plot_fsk4.gp
 	tclsh scripts/discriminator_curve.tcl $(PLOT_RUN)/discriminator/tt \
 	  $(wildcard $(FULL_RUN)/discriminator/ss $(FULL_RUN)/discriminator/ff) > build/discriminator_curve.dat
 	gnuplot -e "data='build/discriminator_curve.dat'; out='doc/plots/discriminator.png'; source='$(PLOT_SOURCE)'" scripts/plot_discriminator.gp

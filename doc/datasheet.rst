@@ -348,6 +348,15 @@ The centre level moves with the detector's rppd loads and its 10 uA current, fro
 
    dout against the carrier offset, mixed. The tt curve comes from the discriminator bench run by `make plots` on commit 8f4800e, whose printed figures equal those of the CI run, and the ss and ff curves from the CI run of commit 7fefe39.
 
+4-FSK record
+------------
+
+The model bench runs the Verilog-A model of the whole strip, with the tanks and Cq as SPICE elements, on a 4-FSK record of 64 symbols at 1,600 symbols/s (3.2 kb/s) with deviations of -4.8, -1.6, +1.6 and +4.8 kHz and 2 mV peak at the open source. dout is read at each symbol centre. At tt the four levels lie at 0.217 to 0.222 V, 0.266 to 0.271 V, 0.319 to 0.324 V and 0.368 to 0.374 V, and the least gap between adjacent levels is 43.99 mV, between the two upper symbols. The spread within each level comes from the symbols before it, through the low-pass and the tank.
+
+.. figure:: plots/fsk4_levels_tt.png
+
+   dout at the 64 symbol centres of the 4-FSK record, model, tt, from the model bench run by `make plots` on commit c6a6bbe with the levels file and this plot added. Its fsk4_sep_mv (43.989 mV) equals that of the model bench run of commit c0e26c4.
+
 Limiter response
 ----------------
 
@@ -470,8 +479,6 @@ The items below are open in commit 7fefe39. None of them is waived.
 
    * - Item
      - State and reason
-   * - 4-FSK plot
-     - Not made yet. The model bench prints the least level separation of its 4-FSK record (Model parameters) but writes no record for a plot.
    * - sensitivity (stretch)
      - Not built yet. It needs the complex-envelope form of the model and its 10,000-bit record.
    * - duty
@@ -484,8 +491,8 @@ The items below are open in commit 7fefe39. None of them is waived.
      - Not met and out of reach. The five-transistor OTA that the specification names has a loop gain near 20 into the rated 1 Mohm, so dout sits 24 to 25 mV below the filtered detector output. Three attempts are recorded, and every dout figure above already contains this offset.
    * - limiter gain at the ff crossing
      - At ff, 70 C and 1.14 V the extracted limiter gives 61.33 dB (signoff sim of limiter_ac on commit 5f37aa9, whose layout is that of 7fefe39). This is inside the specification's 60 dB but below the 64 dB that the project holds the limiter to at every corner (corner records, crossings).
-   * - planted faults uncrossed_cancel_pair and small_quad_cap
-     - Not built yet. straight_cross_in_layout is built and caught.
+   * - planted fault uncrossed_cancel_pair
+     - Not built yet, because it is to be caught by spec:duty, which fails without it. straight_cross_in_layout is caught by LVS, and small_quad_cap (both Cq at a tenth of their area) is to be caught by fsk4_sep (Model parameters).
    * - layout of the bias, driver, detector and filter
      - Not drawn. Only the limiter is drawn, so the other blocks are judged on their schematics with estimated wire loads.
    * - own script measuring LU.b and the wide-metal spacing

@@ -92,4 +92,4 @@ Known differences
 
 The model's kd is 5.7 to 5.8 % above the transistors' at every corner, and its dout at the centre carrier sits 8 to 13 mV higher. Both point at the detector, whose parameters come from a static sweep. The commutation of the switching pair and the charge of the common source nodes at each switch edge are not in the model, and the transistors' pdp at the centre carrier (0.300 V at tt in the discriminator bench) is 6 mV below the static centre level. The offset moves every level alike and does not change the separation.
 
-With Cq at a tenth of its value (0.2 pF) in the tt model deck and nothing else changed, a hand run of the 4-FSK record gave a separation of 8.5 mV, so the model sees a quadrature capacitor drawn too small through the detector's ac run. The planted fault itself is not built.
+The planted fault small_quad_cap draws both quadrature capacitors of fmfsk_detector at a tenth of their area (w=l=11.54u, about 0.2 pF). The model bench takes the smaller Cq from the detector's ac run, and the 4-FSK separation falls to 8.49, 11.03 and 6.69 mV at tt, ss and ff against the 25 mV of fsk4_sep (signoff run --only faults on the models configuration of commit c6a6bbe with the fault's entry and patch added). That run's simulation of the unpatched copy was stopped before its end, because it reruns every bench, so the catch itself is judged by the CI run. Nothing else of the model changes with it.

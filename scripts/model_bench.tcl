@@ -362,6 +362,16 @@ $measures.endc"]
 set samples [model::record_samples $log $model::symbol_count]
 set separation [model::level_separation $symbols $samples]
 
+# levels for the datasheet plot
+set stream [open [file join $folder model_fsk4_levels] w]
+puts $stream "# index symbol deviation_khz dout_v"
+set index 0
+foreach symbol $symbols sample $samples {
+    puts $stream [format "%d %d %g %.6g" $index $symbol [expr {1e-3 * [lindex $model::deviations $symbol]}] $sample]
+    incr index
+}
+close $stream
+
 # figures
 foreach offset $offsets level $transistor_levels modelled $model_levels {
     set label [string map {- m} $offset]

@@ -80,7 +80,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 | scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, the model bench with its measurements (4-FSK level separation, tank phase), and the step that folds the extracted limiter's parallel fingers into one device each |
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
-| tests/ | tests of the measurement scripts, the plot data and the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| tests/ | tests of the measurement scripts, the plot data and the finger folding, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
@@ -90,7 +90,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 | item | reason |
 |---|---|
 | sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet. The passband model and its bench are built (Model parameters) |
-| planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. uncrossed_cancel_pair is to be caught by spec:duty, which fails without it. straight_cross_in_layout is built and caught by LVS |
+| planted fault uncrossed_cancel_pair | not built yet. It is to be caught by spec:duty, which fails without it. straight_cross_in_layout is caught by LVS and small_quad_cap by spec:fsk4_sep |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. Three attempts are recorded in the design notes (gain under mismatch) |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB and the extracted limiter 61.3 dB at ff, 70 C and 1.14 V, below the 64 dB that the schematic is to hold at every corner (Corner records, crossings) |
 | logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
