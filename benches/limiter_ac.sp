@@ -4,7 +4,8 @@ iref vdd iref 2u
 ciref iref 0 2p
 xbias vdd 0 iref vbn vbp vpr vcm vsw vtk fmfsk_bias
 vlim vdd vddlim 0
-xlim vddlim 0 inp inn limp limn vbn vbp vpr vcm fmfsk_limiter
+vcmstep vcmlim vcm 0
+xlim vddlim 0 inp inn limp limn vbn vbp vpr vcmlim fmfsk_limiter
 xwlimp limp 0 cparasitic c=8f
 xwlimn limn 0 cparasitic c=8f
 
@@ -15,14 +16,29 @@ vsig sp sn dc 0 ac 1
 rsp sp inp 750
 rsn sn inn 750
 
-* the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
-* have no preferred state, so newton needs a start. The cell output level stays
-* near 0.7 V at every corner, and a start from vdd - 0.56 V failed at ss.
+* The extractor nodes sit on pF behind some 10 Mohm and the driver's inverters
+* have no preferred state, so newton needs a start, and a failed one falls back
+* to a transient operating point with the extractors uncharged. Each extractor
+* starts at its cell's input level, which stays near 0.7 V at every corner (a
+* start from vdd - 0.56 V failed at ss), and each level loop at its diode's
+* level. The flat extracted limiter names these nodes x1_extp and so on, and
+* ngspice ignores a nodeset on a node that the netlist lacks.
 .nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
-.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7 v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
+.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
+.nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
+.nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
+.nodeset v(xlim.x1.lev)=0.6 v(xlim.x2.lev)=0.6 v(xlim.x3.lev)=0.6
+.nodeset v(xlim.x1_lev)=0.6 v(xlim.x2_lev)=0.6 v(xlim.x3_lev)=0.6
+.nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 .nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
 .control
+* nominal levels kept for the common-mode step
+let in1_cm = 0
+let out1_cm = 0
+let out2_cm = 0
+let out3_cm = 0
+
 op
 let limiter_ua = 1e6 * i(vlim)
 echo "limiter_ua = $&limiter_ua"
@@ -66,6 +82,44 @@ echo "cell3_out_v = $&cell3_out_v"
 echo "cell3_vds_a_v = $&cell3_vds_a_v"
 echo "cell3_vds_c_v = $&cell3_vds_c_v"
 echo "cell3_vds_b_v = $&cell3_vds_b_v"
+
+* output offset and cascode room of each cell
+let cell1_offset_mv = 1e3 * (v(xlim.o1p) - v(xlim.o1n))
+let cell2_offset_mv = 1e3 * (v(xlim.o2p) - v(xlim.o2n))
+let cell3_offset_mv = 1e3 * (v(limp) - v(limn))
+let room1p = v(xlim.o1p) - v(xlim.x1.sump)
+let room1n = v(xlim.o1n) - v(xlim.x1.sumn)
+let room2p = v(xlim.o2p) - v(xlim.x2.sump)
+let room2n = v(xlim.o2n) - v(xlim.x2.sumn)
+let room3p = v(limp) - v(xlim.x3.sump)
+let room3n = v(limn) - v(xlim.x3.sumn)
+let cell1_vds_c_min_v = (room1p + room1n - abs(room1p - room1n)) / 2
+let cell2_vds_c_min_v = (room2p + room2n - abs(room2p - room2n)) / 2
+let cell3_vds_c_min_v = (room3p + room3n - abs(room3p - room3n)) / 2
+let low12 = (cell1_vds_c_min_v + cell2_vds_c_min_v - abs(cell1_vds_c_min_v - cell2_vds_c_min_v)) / 2
+let vds_c_min_v = (low12 + cell3_vds_c_min_v - abs(low12 - cell3_vds_c_min_v)) / 2
+echo "cell1_offset_mv = $&cell1_offset_mv"
+echo "cell2_offset_mv = $&cell2_offset_mv"
+echo "cell3_offset_mv = $&cell3_offset_mv"
+echo "cell1_vds_c_min_v = $&cell1_vds_c_min_v"
+echo "cell2_vds_c_min_v = $&cell2_vds_c_min_v"
+echo "cell3_vds_c_min_v = $&cell3_vds_c_min_v"
+echo "vds_c_min_v = $&vds_c_min_v"
+
+* common-mode gain of each cell from a 10 mV step on the input level
+let const.in1_cm = (v(inp) + v(inn)) / 2
+let const.out1_cm = cell1_out_v
+let const.out2_cm = cell2_out_v
+let const.out3_cm = cell3_out_v
+alter vcmstep dc = 10m
+op
+let cell1_cm_gain = ((v(xlim.o1p) + v(xlim.o1n)) / 2 - out1_cm) / ((v(inp) + v(inn)) / 2 - in1_cm)
+let cell2_cm_gain = ((v(xlim.o2p) + v(xlim.o2n)) / 2 - out2_cm) / ((v(xlim.o1p) + v(xlim.o1n)) / 2 - out1_cm)
+let cell3_cm_gain = ((v(limp) + v(limn)) / 2 - out3_cm) / ((v(xlim.o2p) + v(xlim.o2n)) / 2 - out2_cm)
+echo "cell1_cm_gain = $&cell1_cm_gain"
+echo "cell2_cm_gain = $&cell2_cm_gain"
+echo "cell3_cm_gain = $&cell3_cm_gain"
+alter vcmstep dc = 0
 
 ac dec 50 100 100meg
 let pin = v(inp) - v(inn)

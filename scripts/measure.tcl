@@ -338,3 +338,94 @@ proc measure::settle_time {times values level low high minimum} {
     }
     return $start
 }
+
+# static offset sweeps
+
+# Index of the point whose offset lies nearest zero.
+proc measure::zero_index {offsets} {
+    if {[llength $offsets] < 3} {
+        error "measure: an offset sweep needs at least three points"
+    }
+    set best 0
+    set index 0
+    foreach offset $offsets {
+        if {abs($offset) < abs([lindex $offsets $best])} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Offset on one side of zero (direction 1 or -1) at which the gain has
+# fallen 3 dB below its value at zero, by linear interpolation between
+# the two points that enclose it. The sweep must be in ascending order.
+proc measure::edge_3db {offsets gains direction} {
+    set zero [measure::zero_index $offsets]
+    for {set index 1} {$index < [llength $offsets]} {incr index} {
+        if {[lindex $offsets $index] <= [lindex $offsets [expr {$index - 1}]]} {
+            error "measure: the offsets do not ascend at point $index"
+        }
+    }
+    set reference [lindex $gains $zero]
+    if {$reference <= 0} {
+        error "measure: no gain at zero offset"
+    }
+    set target [expr {$reference / sqrt(2.0)}]
+    set previous $zero
+    for {set index [expr {$zero + $direction}]} {$index >= 0 && $index < [llength $offsets]} {incr index $direction} {
+        set gain [lindex $gains $index]
+        if {$gain <= $target} {
+            set x0 [lindex $offsets $previous]
+            set x1 [lindex $offsets $index]
+            set g0 [lindex $gains $previous]
+            set edge [expr {$x0 + ($x1 - $x0) * ($g0 - $target) / ($g0 - $gain)}]
+            return [expr {abs($edge - [lindex $offsets $zero])}]
+        }
+        set previous $index
+    }
+    error "measure: the gain does not fall 3 dB within the sweep on the [expr {$direction > 0 ? {positive} : {negative}}] side"
+}
+
+# The smaller of the two 3 dB edges.
+proc measure::cancellation_range {offsets gains} {
+    set upper [measure::edge_3db $offsets $gains 1]
+    set lower [measure::edge_3db $offsets $gains -1]
+    return [expr {min($upper, $lower)}]
+}
+
+# Largest magnitude of the chord gain from the zero point, over the points
+# whose input lies at least minimum away from it.
+proc measure::chord_gain {inputs outputs minimum} {
+    set zero [measure::zero_index $inputs]
+    set input0 [lindex $inputs $zero]
+    set output0 [lindex $outputs $zero]
+    set worst {}
+    foreach input $inputs output $outputs {
+        if {abs($input - $input0) < $minimum} {
+            continue
+        }
+        set chord [expr {abs(($output - $output0) / ($input - $input0))}]
+        if {$worst eq {} || $chord > $worst} {
+            set worst $chord
+        }
+    }
+    if {$worst eq {}} {
+        error "measure: no point lies $minimum or more from zero"
+    }
+    return $worst
+}
+
+# An operating point reached only by ngspice's transient fallback leaves the
+# stored levels wherever the ramp put them, so such a run gives no figure.
+proc measure::require_direct_op {log_path} {
+    if {![file readable $log_path]} {
+        error "measure: no readable simulator log $log_path"
+    }
+    set stream [open $log_path r]
+    set text [read $stream]
+    close $stream
+    if {[string first "Transient op started" $text] >= 0} {
+        error "measure: an operating point fell back to a transient one in $log_path"
+    }
+}
