@@ -20,7 +20,6 @@ x1 vdd 0 inp inn outp outn vbn vbp vpr fmfsk_gain_cell
 x2 vdd 0 outp outn nextp nextn vbn vbp vpr fmfsk_gain_cell
 
 .nodeset v(x1.extp)=0.7 v(x1.extn)=0.7 v(x2.extp)=0.7 v(x2.extn)=0.7
-.nodeset v(x1.lev)=0.6 v(x2.lev)=0.6
 
 .control
 let offsets = (vector(97) - 48) * 2.5m

@@ -36,15 +36,11 @@ xwgns gns 0 cparasitic c=10f
 .nodeset v(xlimw.x3.extp)=0.7 v(xlimw.x3.extn)=0.7
 .nodeset v(xlimw.x1_extp)=0.7 v(xlimw.x1_extn)=0.7 v(xlimw.x2_extp)=0.7 v(xlimw.x2_extn)=0.7
 .nodeset v(xlimw.x3_extp)=0.7 v(xlimw.x3_extn)=0.7
-.nodeset v(xlimw.x1.lev)=0.6 v(xlimw.x2.lev)=0.6 v(xlimw.x3.lev)=0.6
-.nodeset v(xlimw.x1_lev)=0.6 v(xlimw.x2_lev)=0.6 v(xlimw.x3_lev)=0.6
 .nodeset v(xdrvw.gbp)=0.7 v(xdrvw.gbn)=0.7 v(xdrvw.sgla)={vdd} v(xdrvw.slice)=0 v(xdrvw.sglb)=0 v(xdrvw.sglbb)={vdd}
 .nodeset v(xlims.x1.extp)=0.7 v(xlims.x1.extn)=0.7 v(xlims.x2.extp)=0.7 v(xlims.x2.extn)=0.7
 .nodeset v(xlims.x3.extp)=0.7 v(xlims.x3.extn)=0.7
 .nodeset v(xlims.x1_extp)=0.7 v(xlims.x1_extn)=0.7 v(xlims.x2_extp)=0.7 v(xlims.x2_extn)=0.7
 .nodeset v(xlims.x3_extp)=0.7 v(xlims.x3_extn)=0.7
-.nodeset v(xlims.x1.lev)=0.6 v(xlims.x2.lev)=0.6 v(xlims.x3.lev)=0.6
-.nodeset v(xlims.x1_lev)=0.6 v(xlims.x2_lev)=0.6 v(xlims.x3_lev)=0.6
 .nodeset v(xdrvs.gbp)=0.7 v(xdrvs.gbn)=0.7 v(xdrvs.sgla)={vdd} v(xdrvs.slice)=0 v(xdrvs.sglb)=0 v(xdrvs.sglbb)={vdd}
 
 * the stored levels move by a few mV, so the last 45 periods of 120 us are judged

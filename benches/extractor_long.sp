@@ -17,13 +17,11 @@ xwlon lon 0 cparasitic c=10f
 xwgp gp 0 cparasitic c=10f
 xwgn gn 0 cparasitic c=10f
 
-* stored levels and level loops start near their levels
+* stored levels start near their levels
 .nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
 .nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
 .nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
 .nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
-.nodeset v(xlim.x1.lev)=0.6 v(xlim.x2.lev)=0.6 v(xlim.x3.lev)=0.6
-.nodeset v(xlim.x1_lev)=0.6 v(xlim.x2_lev)=0.6 v(xlim.x3_lev)=0.6
 .nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 
 .tran 50n 2m

@@ -20,15 +20,12 @@ rsn sn inn 750
 * have no preferred state, so newton needs a start, and a failed one falls back
 * to a transient operating point with the extractors uncharged. Each extractor
 * starts at its cell's input level, which stays near 0.7 V at every corner (a
-* start from vdd - 0.56 V failed at ss), and each level loop at its diode's
-* level. The flat extracted limiter names these nodes x1_extp and so on, and
+* start from vdd - 0.56 V failed at ss). The flat extracted limiter names these nodes x1_extp and so on, and
 * ngspice ignores a nodeset on a node that the netlist lacks.
 .nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
 .nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
 .nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
 .nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
-.nodeset v(xlim.x1.lev)=0.6 v(xlim.x2.lev)=0.6 v(xlim.x3.lev)=0.6
-.nodeset v(xlim.x1_lev)=0.6 v(xlim.x2_lev)=0.6 v(xlim.x3_lev)=0.6
 .nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 .nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 

@@ -23,8 +23,6 @@ rsn sn inn 750 noisy=0
 .nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
 .nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
 .nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
-.nodeset v(xlim.x1.lev)=0.6 v(xlim.x2.lev)=0.6 v(xlim.x3.lev)=0.6
-.nodeset v(xlim.x1_lev)=0.6 v(xlim.x2_lev)=0.6 v(xlim.x3_lev)=0.6
 .nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 .nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
