@@ -199,10 +199,8 @@ proc measure::nonlinearity {xs ys} {
 
 # bit slicing
 
-# Samples the waveform at each bit centre (first centre, then every
-# bit period) and slices at the mean of those samples. A higher level
-# is a 1. Returns the bits.
-proc measure::slice {times values first period count} {
+# The waveform at each bit centre (first centre, then every bit period).
+proc measure::bit_samples {times values first period count} {
     set samples {}
     for {set bit 0} {$bit < $count} {incr bit} {
         set at [expr {$first + $bit * $period}]
@@ -211,12 +209,51 @@ proc measure::slice {times values first period count} {
         }
         lappend samples [measure::value_at $times $values $at]
     }
-    set threshold [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    return $samples
+}
+
+proc measure::mean {values} {
+    if {![llength $values]} {
+        error "measure: no values to average"
+    }
+    foreach value $values {
+        if {![measure::is_finite $value]} {
+            error "measure: $value is no finite number"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Slices the bit-centre samples at their mean. A higher level is a 1.
+proc measure::slice {times values first period count} {
+    set samples [measure::bit_samples $times $values $first $period $count]
+    set threshold [measure::mean $samples]
     set bits {}
     foreach sample $samples {
         lappend bits [expr {$sample > $threshold ? 1 : 0}]
     }
     return $bits
+}
+
+# Least distance of a bit-centre sample from the slicing level (their
+# mean), taken on the side of the bit it should be. A bit sliced wrong
+# gives a negative figure.
+proc measure::eye_opening {samples pattern} {
+    if {[llength $samples] != [llength $pattern]} {
+        error "measure: [llength $samples] samples against a pattern of [llength $pattern]"
+    }
+    set threshold [measure::mean $samples]
+    set least {}
+    foreach sample $samples expected $pattern {
+        if {$expected ni {0 1}} {
+            error "measure: pattern holds $expected"
+        }
+        set margin [expr {$expected ? $sample - $threshold : $threshold - $sample}]
+        if {$least eq {} || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
 }
 
 proc measure::value_at {times values at} {

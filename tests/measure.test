@@ -192,6 +192,42 @@ test bit-errors-garbled {a pattern holding other symbols fails} -body {
     measure::bit_errors {0 1} {0 2}
 } -returnCodes error -match glob -result "*pattern holds 2*"
 
+test eye-known {the least margin from the mean level is the weakest bit's} -body {
+    # the mean is 0.295, so the margins are 45, 65, 35 and 55 mV
+    near [measure::eye_opening {0.25 0.36 0.33 0.24} {0 1 1 0}] 0.035 1e-12
+} -result 1
+
+test eye-both-orders {the weakest bit wins first or last, a one or a zero} -body {
+    list [near [measure::eye_opening {0.33 0.36 0.25 0.24} {1 1 0 0}] 0.035 1e-12] \
+         [near [measure::eye_opening {0.24 0.25 0.36 0.33} {0 0 1 1}] 0.035 1e-12] \
+         [near [measure::eye_opening {0.27 0.36 0.34 0.23} {0 1 1 0}] 0.03 1e-12] \
+         [near [measure::eye_opening {0.23 0.34 0.36 0.27} {0 1 1 0}] 0.03 1e-12]
+} -result {1 1 1 1}
+
+test eye-wrong-bit {a bit on the wrong side of the level gives a negative opening} -body {
+    near [measure::eye_opening {0.25 0.36 0.28 0.31} {0 1 1 0}] -0.02 1e-12
+} -result 1
+
+test eye-length {samples and pattern of unequal length fail} -body {
+    measure::eye_opening {0.25 0.36 0.33} {0 1 1 0}
+} -returnCodes error -match glob -result "*3 samples against a pattern of 4*"
+
+test eye-garbled-pattern {a pattern holding other symbols fails} -body {
+    measure::eye_opening {0.25 0.36} {0 x}
+} -returnCodes error -match glob -result "*pattern holds x*"
+
+test eye-garbled-sample {a sample that is no number fails} -body {
+    measure::eye_opening {0.25 nan} {0 1}
+} -returnCodes error -match glob -result "*no finite number*"
+
+test eye-empty {no samples fail} -body {
+    measure::eye_opening {} {}
+} -returnCodes error -match glob -result "*no values*"
+
+test bit-samples-known {bit centres are read between the simulator's points} -body {
+    measure::bit_samples {0 1 2 3 4} {0 10 20 30 40} 0.5 1.5 3
+} -result {5.0 20.0 35.0}
+
 # worst of several
 
 test worst-both-orders {the largest magnitude wins in either order} -body {
@@ -299,6 +335,62 @@ test post-discriminator-missing {a missing carrier fails} -setup {
 } -cleanup {
     removeDirectory post_disc_short
 } -returnCodes error -match glob -result "*not the carriers*"
+
+proc fsk2_record {folder levels} {
+    set count [llength $fsk2::pattern]
+    set start [expr {$fsk2::lead_time + $fsk2::latency}]
+    set times {}
+    set values {}
+    set stop [fsk2::record_length]
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 1.7e-6}]} {
+        set index [expr {int(floor(($t - $start) / $fsk2::bit_period))}]
+        set bit [expr {$index >= 0 && $index < $count ? [lindex $fsk2::pattern $index] : 0}]
+        lappend times $t
+        lappend values [lindex $levels $bit]
+    }
+    write_table [file join $folder fsk2_dout] {time v(dout)} [list $times $values]
+}
+
+test post-fsk2 {a clean record of 0.25 and 0.35 V reads no errors and a 50 mv eye} -setup {
+    set folder [makeDirectory post_fsk2]
+    fsk2_record $folder {0.25 0.35}
+} -body {
+    set printed [run_post post_fsk2.tcl $folder]
+    regexp {bit_errors = (\S+)} $printed -> errors
+    regexp {eye_mv = (\S+)} $printed -> eye
+    list $errors [near $eye 50.0 0.01]
+} -cleanup {
+    removeDirectory post_fsk2
+} -result {0 1}
+
+test post-fsk2-inverted {an inverted record reads every bit wrong and a closed eye} -setup {
+    set folder [makeDirectory post_fsk2_inverted]
+    fsk2_record $folder {0.35 0.25}
+} -body {
+    set printed [run_post post_fsk2.tcl $folder]
+    regexp {bit_errors = (\S+)} $printed -> errors
+    regexp {eye_mv = (\S+)} $printed -> eye
+    list [expr {$errors == [llength $fsk2::pattern]}] [near $eye -50.0 0.01]
+} -cleanup {
+    removeDirectory post_fsk2_inverted
+} -result {1 1}
+
+test post-fsk2-missing {the fsk2 post fails without its record} -setup {
+    set folder [makeDirectory post_fsk2_empty]
+} -body {
+    run_post post_fsk2.tcl $folder
+} -cleanup {
+    removeDirectory post_fsk2_empty
+} -returnCodes error -match glob -result "*no readable file*"
+
+test post-fsk2-short {a record that stops before the last bit centre fails} -setup {
+    set folder [makeDirectory post_fsk2_short]
+    write_table [file join $folder fsk2_dout] {time v(dout)} {{0 1e-3 2e-3} {0.3 0.3 0.3}}
+} -body {
+    run_post post_fsk2.tcl $folder
+} -cleanup {
+    removeDirectory post_fsk2_short
+} -returnCodes error -match glob -result "*outside the record*"
 
 # bench times
 
