@@ -7,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 22n 3.875m
+tran 21.9n 3.25m
 wrdata fsk2_dout v(dout)
 .endc
 .end

@@ -5,7 +5,10 @@ namespace eval fsk2 {
     variable lead_in {1}
     # a short lead-in, since dout settles to 2 mV about 100 us after the carrier starts
     variable lead_time 125e-6
-    variable pattern {0 1 1 1 0 0 1 0 1 1 0 0}
+    # Every three-bit context appears exactly once (order-3 de Bruijn cycle
+    # 01011100 with its first two bits repeated), and the ones and zeros
+    # balance, so the mean-level slicer sits mid-eye.
+    variable pattern {0 1 0 1 1 1 0 0 0 1}
     # filter, tank and buffer delay from the pins to dout
     variable latency 40e-6
 }

@@ -271,6 +271,30 @@ test fsk2-lead-in {a short first bit ends at its own length and advances the pha
     list [near [lindex $points 2] 125e-6 1e-12] [near [lindex $points 3] $step 1e-6] [near [lindex $points 4] 437.5e-6 1e-12]
 } -result {1 1 1}
 
+test fsk2-contexts {the pattern holds every three-bit context} -body {
+    set found {}
+    for {set index 0} {$index + 3 <= [llength $fsk2::pattern]} {incr index} {
+        dict incr found [join [lrange $fsk2::pattern $index [expr {$index + 2}]] {}]
+    }
+    lsort [dict keys $found]
+} -result {000 001 010 011 100 101 110 111}
+
+test fsk2-balance {the pattern holds as many ones as zeros, so the mean sits mid-eye} -body {
+    expr {2 * [tcl::mathop::+ {*}$fsk2::pattern] == [llength $fsk2::pattern]}
+} -result 1
+
+test fsk2-deck-length {the deck's transient stops with the record} -body {
+    set stream [open [file join $here .. benches fsk2.sp] r]
+    set deck [read $stream]
+    close $stream
+    if {![regexp -line {^\s*tran\s+(\S+)\s+(\S+)} $deck -> step stop]} {
+        error "no tran line in the fsk2 deck"
+    }
+    set stop [string map {m e-3 u e-6 n e-9} $stop]
+    set step [string map {m e-3 u e-6 n e-9} $step]
+    list [near $stop [fsk2::record_length] 1e-9] [expr {$step <= 0.01 / $fsk2::carrier}]
+} -result {1 1}
+
 test fsk2-source-amplitude {the source card carries the amplitude and carrier} -body {
     fsk2::source_card 200e-6
 } -match glob -result "*bsig sp sn v = 200e-6 \\* sin(6.283185307179586 \\* 455000 \\* time*"
