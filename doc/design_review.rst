@@ -172,7 +172,7 @@ The states above are those of the first circuit. The first circuit was then run 
    * - V7
      - fsk2 takes about 1,870 s of CPU and sets CI's wall time.
      - medium
-     - Lead-in cut to 125 us (3.875 ms record). With the slicer's hysteresis gone the record takes 1,466 s in CI, against 1,911 s before. The options stay at reltol 1e-4, and the bench times are recorded from a whole sign-off run.
+     - Lead-in cut to 125 us (3.875 ms record). With the slicer's hysteresis gone the record takes 1,466 s in CI, against 1,911 s before. The pattern is now ten bits that hold every three-bit context (3.25 ms), and the deck runs at reltol 1e-3 with the KLU solver, which reads the same bits and eye opening at tt as the sign-off options in less than half the CPU time. The bench times are recorded from a whole sign-off run.
      - doc/bench_times.rst
    * - V8
      - The five-transistor OTA's gain of about 0.93 costs about 6.5 % of kd.
