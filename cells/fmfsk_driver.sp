@@ -5,14 +5,16 @@
 * vbp, which the gain cells share, and a mismatched cell turns it into
 * differential signal. With one 40 kHz section in each line this closed a loop
 * around the limiter in some mismatch samples (fhigh down to 0.6 MHz), so each
-* line has two.
-xrin1 vbn vbnm vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+* line has two. At 40 kHz a section still passed enough near 50 kHz to put a
+* dip in the limiter's response in samples with a large cell offset, so each
+* section is now near 10 kHz.
+xrin1 vbn vbnm vss rhigh w=0.5u l=1352u  ; 4 Mohm, no dc current
 xcin1 vbnm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
-xrin vbnm vbnf vss rhigh w=0.5u l=338u  ; matches xrin1
+xrin vbnm vbnf vss rhigh w=0.5u l=1352u  ; matches xrin1
 xcin vbnf vss cap_cmim w=51.6u l=51.6u  ; matches xcin1
-xrip1 vbp vbpm vss rhigh w=0.5u l=338u  ; 1 Mohm, no dc current
+xrip1 vbp vbpm vss rhigh w=0.5u l=1352u  ; 4 Mohm, no dc current
 xcip1 vbpm vdd cap_cmim w=51.6u l=51.6u  ; 4 pF to vdd, as vbp is referred to it
-xrip vbpm vbpf vss rhigh w=0.5u l=338u  ; matches xrip1
+xrip vbpm vbpf vss rhigh w=0.5u l=1352u  ; matches xrip1
 xcip vbpf vdd cap_cmim w=51.6u l=51.6u  ; matches xcip1
 
 * input cell, pair a

@@ -57,6 +57,11 @@ Carrier on the shared bias lines
 
    Over the mismatch samples the single section was not enough. With the driver's stage coupled, every limiter_ac sample converged, and four read a lower corner above 20 kHz (30.6 and 63.3 kHz at tt, 29.6 kHz at ss, 91.0 kHz at ff) with an upper corner near 0.6 MHz, the shape of a loop around the limiter. A second 1 Mohm and 4 pF section in each line brought those four to 4.2 to 10.6 kHz, put the upper corner of every sample between 2.62 and 7.03 MHz, and left every nominal figure of limiter_ac unchanged (signoff sim of limiter_ac with 20 samples at each corner, private runs). Duty over the samples moved to 45.6 to 52.4 % at tt and 43.7 to 51.1 % at ff, but at ss four samples now fall back to a transient operating point where one did before. A single 4 Mohm section in place of the two also left four ss samples falling back, other ones, so the ss operating point with mismatch hangs on small details of the deck and is listed. Power-up at ss now settles in 229.8 us (210.0 us with one section). The drawn limiter gained too: limiter_drawn reads 71.0, 76.0 and 64.1 dB at tt, ss and ff against 67.6, 72.3 and 61.1 dB with one section (CI runs of the two commits), so most of what had been taken for the wiring's loss at ff was this loop through the layout's unequal couplings. The loop had also widened the extracted limiter's band. limiter_ac with the layout key (private runs) reads an upper corner of 1.50, 1.31 and 1.91 MHz at tt, ss and ff with two sections, against 2.54, 2.29 and 3.09 MHz with one, and cell 1's pole at tt falls from 5.0 to 2.7 MHz, so the extracted limiter misses lim_fhigh at every corner. The schematic's upper corner is the same with one or two sections (3.62, 3.17 and 4.32 MHz). The drawn wiring's capacitance on the cell outputs must come down before the layout key goes into the models configuration.
 
+Lower corner in three mismatch samples
+   On the extracted limiter three limiter_ac samples read a lower corner of 110.7 kHz (tt sample 1), 80.5 kHz and 46.4 kHz (ss samples 1 and 4) while their gain held at 68.9 to 74.9 dB. Each cell's own lower corner in those samples is 2.0 to 3.6 kHz. The limiter's response has a dip instead: in tt sample 1 cell 1 gives 17.1 dB at 50 kHz against 23.5 dB at 455 kHz, and the first -3 dB crossing from below lands at 110 kHz. At 50 kHz vbp carries 6.7 V and vcm 37.6 V for each volt of differential input (private copies of the samples' decks with more probes, signoff's netlists). The three samples have a large offset in cell 3 (-73, -90 and +40 mV), which unbalances the driver's input cell. The driver then puts signal on vbp through its two 40 kHz filter sections, which still pass about a third of it at 50 kHz. vbp sets the vcm replica, vcm is cell 1's input level, and cell 1's mismatch turns that common-mode signal into a differential one that partly cancels the signal path. Feeding the driver's vbp from an ideal copy of the line brought tt sample 1 to 5.3 kHz, and an ideal copy for the limiter's vbp changed nothing (109.5 kHz), so the driver is the source. A 1 uF on vcm or on vbp had the same effect as the copy for the driver.
+
+   Each filter section in the driver's vbn and vbp lines now has 4 Mohm of rhigh in place of 1 Mohm, near 10 kHz with its 4 pF. limiter_ac over the 20 samples at tt, ss and ff then reads a lower corner of 2.94 to 11.81 kHz in all 60 samples, and its nominal figures move by less than 0.1 dB and 0.01 MHz (signoff sim of limiter_ac with 20 samples on the extracted limiter, before the commit of the change). The gain spread over mismatch is not changed by it (see gain under mismatch).
+
 Mirror ratio of wide single-finger devices
    A tail drawn as w=16u with one finger carried 12.5 uA where eight 2 um units gave 8 uA (narrow-width effect in the unit). Every mirror device now uses finger widths equal to its bias unit.
 
