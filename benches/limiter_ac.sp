@@ -20,12 +20,15 @@ rsn sn inn 750
 * have no preferred state, so newton needs a start, and a failed one falls back
 * to a transient operating point with the extractors uncharged. Each extractor
 * starts at its cell's input level, which stays near 0.7 V at every corner (a
-* start from vdd - 0.56 V failed at ss). The flat extracted limiter names these nodes x1_extp and so on, and
+* start from vdd - 0.56 V failed at ss), and each level loop at its diode's
+* level. The flat extracted limiter names these nodes x1_extp and so on, and
 * ngspice ignores a nodeset on a node that the netlist lacks.
-.nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
-.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
+.nodeset v(xlim.e1p)=0.7 v(xlim.e1n)=0.7 v(xlim.e2p)=0.7 v(xlim.e2n)=0.7
+.nodeset v(xlim.e3p)=0.7 v(xlim.e3n)=0.7 v(xlim.e4p)=0.7 v(xlim.e4n)=0.7
 .nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
 .nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
+.nodeset v(xlim.x1.lev)=0.6 v(xlim.x2.lev)=0.6 v(xlim.x3.lev)=0.6
+.nodeset v(xlim.x1_lev)=0.6 v(xlim.x2_lev)=0.6 v(xlim.x3_lev)=0.6
 .nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 .nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 
@@ -42,7 +45,7 @@ echo "limiter_ua = $&limiter_ua"
 
 * levels of each cell
 let cell1_tail_v = v(xlim.x1.taila)
-let cell1_sum_v = (v(xlim.x1.sump) + v(xlim.x1.sumn)) / 2
+let cell1_sum_v = (v(xlim.s1p) + v(xlim.s1n)) / 2
 let cell1_out_v = (v(xlim.o1p) + v(xlim.o1n)) / 2
 let cell1_vds_a_v = cell1_sum_v - cell1_tail_v
 let cell1_vds_c_v = cell1_out_v - cell1_sum_v
@@ -55,7 +58,7 @@ echo "cell1_vds_c_v = $&cell1_vds_c_v"
 echo "cell1_vds_b_v = $&cell1_vds_b_v"
 
 let cell2_tail_v = v(xlim.x2.taila)
-let cell2_sum_v = (v(xlim.x2.sump) + v(xlim.x2.sumn)) / 2
+let cell2_sum_v = (v(xlim.s2p) + v(xlim.s2n)) / 2
 let cell2_out_v = (v(xlim.o2p) + v(xlim.o2n)) / 2
 let cell2_vds_a_v = cell2_sum_v - cell2_tail_v
 let cell2_vds_c_v = cell2_out_v - cell2_sum_v
@@ -68,7 +71,7 @@ echo "cell2_vds_c_v = $&cell2_vds_c_v"
 echo "cell2_vds_b_v = $&cell2_vds_b_v"
 
 let cell3_tail_v = v(xlim.x3.taila)
-let cell3_sum_v = (v(xlim.x3.sump) + v(xlim.x3.sumn)) / 2
+let cell3_sum_v = (v(xlim.s3p) + v(xlim.s3n)) / 2
 let cell3_out_v = (v(limp) + v(limn)) / 2
 let cell3_vds_a_v = cell3_sum_v - cell3_tail_v
 let cell3_vds_c_v = cell3_out_v - cell3_sum_v
@@ -84,12 +87,12 @@ echo "cell3_vds_b_v = $&cell3_vds_b_v"
 let cell1_offset_mv = 1e3 * (v(xlim.o1p) - v(xlim.o1n))
 let cell2_offset_mv = 1e3 * (v(xlim.o2p) - v(xlim.o2n))
 let cell3_offset_mv = 1e3 * (v(limp) - v(limn))
-let room1p = v(xlim.o1p) - v(xlim.x1.sump)
-let room1n = v(xlim.o1n) - v(xlim.x1.sumn)
-let room2p = v(xlim.o2p) - v(xlim.x2.sump)
-let room2n = v(xlim.o2n) - v(xlim.x2.sumn)
-let room3p = v(limp) - v(xlim.x3.sump)
-let room3n = v(limn) - v(xlim.x3.sumn)
+let room1p = v(xlim.o1p) - v(xlim.s1p)
+let room1n = v(xlim.o1n) - v(xlim.s1n)
+let room2p = v(xlim.o2p) - v(xlim.s2p)
+let room2n = v(xlim.o2n) - v(xlim.s2n)
+let room3p = v(limp) - v(xlim.s3p)
+let room3n = v(limn) - v(xlim.s3n)
 let cell1_vds_c_min_v = (room1p + room1n - abs(room1p - room1n)) / 2
 let cell2_vds_c_min_v = (room2p + room2n - abs(room2p - room2n)) / 2
 let cell3_vds_c_min_v = (room3p + room3n - abs(room3p - room3n)) / 2

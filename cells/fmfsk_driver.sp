@@ -21,8 +21,8 @@ xma2 outp inn taila vss sg13_lv_nmos w=8u l=1u ng=2  ; matches xma1
 xta taila vbnf vss vss sg13_lv_nmos w=8u l=1u ng=4  ; 4 uA, four bias units
 
 * offset extractor
-xpr1 inp gbp vdd vss vpr fmfsk_pseudo_res
-xpr2 inn gbn vdd vss vpr fmfsk_pseudo_res
+xpr1 inp gbp vdd vss vpr vss frontp fmfsk_pseudo_res
+xpr2 inn gbn vdd vss vpr vss frontn fmfsk_pseudo_res
 xce1 gbp vss cap_cmim w=51.6u l=51.6u  ; 4 pF, 4 kHz with the pseudo-resistor
 xce2 gbn vss cap_cmim w=51.6u l=51.6u  ; matches xce1
 

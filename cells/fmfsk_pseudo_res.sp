@@ -1,4 +1,4 @@
-.subckt fmfsk_pseudo_res a b vdd vss vpr
+.subckt fmfsk_pseudo_res a b vdd vss vpr sink f
 
 * swing reduction
 * A limited input of 0.28 V per side pumps the stored level up by some 0.2 V,
@@ -12,7 +12,7 @@ xcf f vss cap_cmim w=25.8u l=25.8u  ; 1 pF, 80 kHz with xrf
 xp1 f g c c sg13_lv_pmos w=0.5u l=4u  ; 5 nA at the vpr-set VSG, 8 Mohm with xp2
 xp2 b g c c sg13_lv_pmos w=0.5u l=4u  ; matches xp1
 xfol vdd c g vss sg13_lv_nmos w=0.3u l=20u  ; 40 nA, only charges the two small gates
-xsink g vpr vss vss sg13_lv_nmos w=0.5u l=4u  ; same as the diode that makes vpr
+xsink g vpr sink vss sg13_lv_nmos w=0.5u l=4u  ; the diode that makes vpr, a second one stacked under it at sink gives 0.43 of the current
 
 * clamps
 * Beyond about 0.1 V the pair saturates at a few nA and the node behind it is

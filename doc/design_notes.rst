@@ -148,7 +148,9 @@ Time step failure at node iref
 Layout
 ------
 
-The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times, 4 um apart. Each transistor group is a row of kit devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. Every device is a single finger except the cascodes, which are two-finger devices with the cell output on the shared middle drain. The inputs have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells. The row of pairs A starts at the left and carries the cascodes and the output clamps at its right end, next to the output spines, and every other row ends at the right. The feedback resistors of the extractors stand beside the loads, so that neither the input nor the output spines run past them. The extractor capacitors stand above the rows, two to a line. The output sources xmo1 and xmo2 are a pair with their own dummies at the right end of the n-well row of the bleed sources. The limiter measures 299.3 um by 401.4 um (signoff's area figure is 120,145 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 12 s on 8 cores.
+The limiter is drawn by layout/fmfsk_limiter.tcl, which places the kit's Magic generators and draws every wire. One gain cell is drawn and placed three times, 4 um apart, and a fourth block beside the last cell holds the extractor of the limiter's outputs (xpr4p, xpr4n with their sinks, capacitors and precharge switches) and the start-up source xst with its capacitor. The dc load pairs that the limiter hangs on the summing nodes of one cell (xd2p to xtd4) are drawn inside that cell, each with its gates on a port that the next block's stored level reaches from below, so the summing nodes never leave their cell. Each transistor group is a row of kit devices over its own metal2 tracks, with a substrate or well tie along the row, and each net leaves its rows on a vertical metal3 spine. Every device is a single finger except the cascodes, which are two-finger devices with the cell output on the shared middle drain, and the output sources, which are three-finger devices. The inputs and the stored levels have their spines left of the rows and every other net right of them, so the buses from one cell's outputs to the next cell's inputs cross only the gap between the cells.
+
+The row of pairs A starts at the left and carries the cascodes and the output clamps at its right end, next to the output spines. The row above holds the precharge pair at its left end and the output source pair xmo1 and xmo2 with their dummies at its right end. The feedback resistors of the extractors stand beside the loads, so that neither the input nor the output spines run past them. The bleed sources xm7 and xm8 are a checkerboard of five and four fingers over two n-well rows, with the bleed diode xbd beside them, and the level diode xld and xmg1 have a short n-well row above them. Pair B shares its row with the dc load pair and its two-unit tail, and the bleed feed xbfa and xbfb stands in the tail row. The level loop has one row, with xso1 and xso2 and xse1 and xse2 as pairs with dummies and the series units of its tails and its sink beside them. The pseudo-resistor elements and their second sinks take the rows at the top. Every 10 pF capacitor is two 57.7 um halves, and the four halves of a cell stand in two lines above the rows in a common centroid (p, n over n, p), with the two 1 pF capacitors on a third line. The limiter measures 600.3 um by 523.3 um (signoff's area figure is 314,231 um2). `make layout` writes build/fmfsk_limiter.gds in about 1 s, and `signoff run signoff/fmfsk_limiter.toml` takes about 60 s on 8 cores.
 
 The device sizes are one table at the top of the script. Finger count, finger width and length of every group and the segment count of every resistor follow from it. Before drawing, the script compares the table with w, l and ng in cells/fmfsk_limiter.sp, cells/fmfsk_gain_cell.sp and cells/fmfsk_pseudo_res.sp and stops with a list of the differences, because LVS does not compare resistor lengths. A resized device therefore takes two edits, its netlist line and its table entry.
 
@@ -156,7 +158,20 @@ Resistors without EXTBlock
    Magic's GDS carries no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh. The DRC deck accepts that, but LVS then finds no resistor at all. layout/resistor_layers.py copies the pSD of each resistor cell onto both layers, as the kit's PCells draw all three over the same box.
 
 Capacitors larger than the generator allows
-   The generator's check clips a cap_cmim side to 30 um when the device is made through magic::gencell. The script calls magic::gencell_makecell, which skips the check, and the deck accepts the 51.6 um plates.
+   The generator's check clips a cap_cmim side to 30 um when the device is made through magic::gencell. The script calls magic::gencell_makecell, which skips the check, and the deck accepts the 57.7 um plates.
+
+Stored-level capacitors above the largest MIM
+   The revised cell gives each stored level 10 pF as one cap_cmim of 81.6 um square, 6,659 um2, and the kit's DRC deck refuses every such device (MIM.g, at most 5,625 um2 per MIM). Two plates can't match one in LVS, because netgen adds the areas and the perimeters of parallel capacitors and compares both within 1 %. Each 10 pF in fmfsk_gain_cell and fmfsk_limiter (stored levels and start-up capacitor) is therefore two cap_cmim of 57.7 um square in the schematic too, with the same area and a 41 % longer perimeter.
+
+Two equal capacitors in one line
+   The metal4 links of the first capacitor in a line run under the taps of the second one. With two capacitors of one size the links and the taps stood at the same heights, which joined the two front levels of a cell (LVS). The links of the second capacitor in a line now stand at an eighth of its side from its middle instead of a quarter.
+
+Output coupling into the cell's own stored level
+   The dc load on the summing nodes of cell k takes its gates from the stored level of cell k + 1, so a capacitance from the outputs of cell k + 1 to its own stored level closes a loop through cell k + 1's gain of about 18 and the dc load. A few fF then move the band by several percent, although the level carries 10 pF, in a direction that depends on which half couples to which. With the precharge pair's tracks to right-hand stored-level spines beside the output tracks, 5.8 fF from each output to the stored level of the other half gave an upper corner of 2.31 MHz at ss, and the same layout with those capacitors taken out of the extracted netlist gave 2.46 MHz (limiter_ac on the models configuration with the layout key, ss, private runs of intermediate scripts). The stored levels now have their spines left of the rows, outside the input spines, so their tracks leave every row to the left and none runs beside an output.
+
+Upper corner of the redrawn limiter
+   With the stored levels on the left, the upper corner at ss was 2.47 MHz against 3.04 MHz on the schematic, with each output of cells 1 and 2 carrying about 35 fF of wiring, 4.5 fF of it to the other half. Most of it lay along the output sources, whose three fingers of 6 um length each set the length of the output tracks in their row. Drawn as one three-finger device each, with shared strips, they shorten those tracks and the corner rose to 2.51 MHz. Tracks at 0.9 um in place of 0.7 um took the coupling between the halves to 3.0 fF and gave 2.53 MHz, and 1.1 um gave 2.54 MHz. One four-finger cascode in place of two two-finger ones gave 2.54 MHz as well and lost the cascodes' common centroid, and empty spine places on both sides of the outputs changed nothing, so neither was kept (limiter_ac as above, ss).
+
 
 Gate contacts on narrow devices
    With the default poly contact over the whole gate length, the gate metal of the 0.3 um and 0.5 um wide devices with long gates came within 0.18 um of the source and drain strips (M1.b). The contact covers half the gate length (polycov 50).

@@ -4,24 +4,45 @@ array set size {
     xrtn  {w 2 l 5.5}
     xrp   {w 0.5 l 404}
     xrn   {w 0.5 l 404}
-    xmo1  {w 4 l 2}
-    xmo2  {w 4 l 2}
-    xmc1  {w 20 l 0.5 ng 4}
-    xmc2  {w 20 l 0.5 ng 4}
+    xmo1  {w 3 l 6 ng 3}
+    xmo2  {w 3 l 6 ng 3}
+    xso1  {w 1 l 4}
+    xso2  {w 1 l 4}
+    xse1  {w 5 l 4 ng 5}
+    xse2  {w 5 l 4 ng 5}
+    xts1a {w 2 l 1}
+    xts1b {w 2 l 1}
+    xts2a {w 2 l 1}
+    xts2b {w 2 l 1}
+    xld   {w 1 l 6}
+    xlfa  {w 2 l 1}
+    xlfb  {w 2 l 1}
+    xlfc  {w 2 l 1}
+    xmc1  {w 25 l 0.5 ng 4}
+    xmc2  {w 25 l 0.5 ng 4}
     xm1   {w 20 l 0.5 ng 4}
     xm2   {w 20 l 0.5 ng 4}
     xm5   {w 18 l 1 ng 9}
-    xm3   {w 16 l 0.25 ng 4}
-    xm4   {w 16 l 0.25 ng 4}
+    xm3   {w 14 l 0.35 ng 4}
+    xm4   {w 14 l 0.35 ng 4}
     xm6   {w 16 l 1 ng 8}
-    xm7   {w 16 l 2 ng 4}
-    xm8   {w 16 l 2 ng 4}
+    xm7   {w 18 l 7 ng 9}
+    xm8   {w 18 l 7 ng 9}
+    xbd   {w 2 l 7}
+    xbfa  {w 2 l 1}
+    xbfb  {w 2 l 1}
     xmg1  {w 4 l 2}
     xmg2  {w 0.5 l 1.4}
     xmk1  {w 2 l 0.5}
     xmk2  {w 2 l 0.5}
-    xcep  {w 51.6 l 51.6}
-    xcen  {w 51.6 l 51.6}
+    xskp  {w 0.5 l 4}
+    xskn  {w 0.5 l 4}
+    xcep1 {w 57.7 l 57.7}
+    xcep2 {w 57.7 l 57.7}
+    xcen1 {w 57.7 l 57.7}
+    xcen2 {w 57.7 l 57.7}
+    xpcp  {w 0.5 l 0.5}
+    xpcn  {w 0.5 l 0.5}
     xrf   {w 0.5 l 676}
     xcf   {w 25.8 l 25.8}
     xp1   {w 0.5 l 4}
@@ -32,6 +53,26 @@ array set size {
     xcl2  {w 10 l 0.5}
     xcl3  {w 10 l 0.5}
     xcl4  {w 10 l 0.5}
+    xd2p  {w 3 l 1}
+    xd2n  {w 3 l 1}
+    xtd2  {w 4 l 1 ng 2}
+    xd3p  {w 3 l 1}
+    xd3n  {w 3 l 1}
+    xtd3  {w 4 l 1 ng 2}
+    xd4p  {w 3 l 1}
+    xd4n  {w 3 l 1}
+    xtd4  {w 4 l 1 ng 2}
+    xsk4p {w 0.5 l 4}
+    xsk4n {w 0.5 l 4}
+    xce4p1 {w 57.7 l 57.7}
+    xce4p2 {w 57.7 l 57.7}
+    xce4n1 {w 57.7 l 57.7}
+    xce4n2 {w 57.7 l 57.7}
+    xpc4p {w 0.5 l 0.5}
+    xpc4n {w 0.5 l 0.5}
+    xst   {w 0.5 l 6}
+    xcst1 {w 57.7 l 57.7}
+    xcst2 {w 57.7 l 57.7}
 }
 
 # The drawing follows the table, not the netlists, and LVS does not compare
@@ -75,8 +116,9 @@ check_sizes {cells/fmfsk_limiter.sp cells/fmfsk_gain_cell.sp cells/fmfsk_pseudo_
 
 # Fingers per kit device. The inner strips of a multi-finger device are
 # drains shared by two fingers, so a cell output on them sees half the
-# junction of single fingers.
-array set device_fingers {xmc1 2 xmc2 2}
+# junction of single fingers. The output sources as one device each also
+# shorten their row, along which the output tracks run.
+array set device_fingers {xmc1 2 xmc2 2 xmo1 3 xmo2 3}
 
 # Longest straight resistor segment. At 60 um the rhigh row is narrow enough
 # to stand beside the loads.
@@ -84,7 +126,9 @@ array set segment_max {rppd 110 rhigh 60}
 
 drc off
 units microns
-set track_pitch 0.7
+# Tracks are 0.9 um apart, not 0.7 um, because the coupling between
+# neighbouring output tracks narrowed the band more than the taller rows do.
+set track_pitch 0.9
 set spine_pitch 1.4
 set bus_pitch 1.6
 
@@ -218,8 +262,9 @@ proc mos_pins {params} {
 
 # Both plates are tapped on the capacitor's left, the top plate from TopMetal1
 # and the bottom plate from Metal5, and each tap drops to a metal4 link that
-# runs left to its spine.
-proc draw_cap {instance info x y top bottom} {
+# runs to its spine. The links of a second capacitor in a line lie closer to
+# its middle, as the links of the first one pass its taps.
+proc draw_cap {instance info x y top bottom {inner 0}} {
     global cap_links
     box values 0 0 0 0
     getcell [dict get $info cell] child 0 0 parent [snap $x] [snap $y]
@@ -227,8 +272,9 @@ proc draw_cap {instance info x y top bottom} {
     set side [dict get $info side]
     set plate_edge [expr {$x - ($side / 2.0 + 0.6)}]
     set tap_x [expr {$plate_edge - 2.5}]
-    set top_y [expr {$y + $side / 4.0}]
-    set bottom_y [expr {$y - $side / 4.0}]
+    set offset [expr {$side / ($inner ? 8.0 : 4.0)}]
+    set top_y [expr {$y + $offset}]
+    set bottom_y [expr {$y - $offset}]
     rect metal6 [expr {$x - $side / 2.0 + 1.0}] [expr {$top_y - 1.0}] [expr {$tap_x - 1.0}] [expr {$top_y + 1.0}]
     stack $tap_x $top_y 4 6
     rect metal5 $plate_edge [expr {$bottom_y - 0.5}] [expr {$tap_x - 0.5}] [expr {$bottom_y + 0.5}]
@@ -352,8 +398,11 @@ proc pin_net {nets pin} {
 
 proc is_local {net} {string match _* $net}
 
-# nets whose spines lie left of the rows
-set left_nets {inp vbn inn}
+# Nets whose spines lie left of the rows, from the outside in. The stored
+# levels are here too, because in the rows of the output sources their tracks
+# would run beside the outputs, and the dc loads of the cell before close a
+# loop from a cell's outputs through its stored level.
+set left_nets {extp inp vbn inn extn}
 
 # origin of every device in a row that starts at x0, and the row's right end
 proc place_row {items x0} {
@@ -553,11 +602,14 @@ proc mos_fingers {instance} {
     return [list [expr {$fingers / $nf}] [list w $finger_w l [dict get $params l] nf $nf]]
 }
 
-proc mos_group {kind a nets_a b nets_b bar} {
+# A group that spreads over two rows takes part of the fingers in each, with
+# counts and first naming the part.
+proc mos_group {kind a nets_a b nets_b bar {counts ""} {first 0}} {
     lassign [mos_fingers $a] count_a params_a
     lassign [mos_fingers $b] count_b params_b
-    set index($a) 0
-    set index($b) 0
+    if {$counts ne ""} {lassign $counts count_a count_b}
+    set index($a) $first
+    set index($b) $first
     set items [list [dummy $kind $params_a $bar $a]]
     foreach name [interleave $a $count_a $b $count_b] {
         set nets [expr {$name eq $a ? $nets_a : $nets_b}]
@@ -615,9 +667,15 @@ proc resistor_pair {kind key a first_a last_a b first_b last_b} {
     return $items
 }
 
-# gain cell
+# blocks
 
-proc gain_cell {name} {
+# Rows are {bar items well side place}, drawn from the foot up. Rows that carry
+# the inputs start at the left, next to the input spines, split rows fill the
+# width with their gap, and the others end at the right, next to the right
+# spines, so that every track runs only as far as it must. A row placed beside
+# the one before has its tracks above the other row's lower tracks, which its
+# own tracks to the right spines cross.
+proc draw_block {name rows right_nets cap_lines ports} {
     global global_tracks bars cap_links current_cell size spine_pitch left_nets
     set global_tracks {}
     set bars {}
@@ -626,46 +684,6 @@ proc gain_cell {name} {
     load $name
     set current_cell $name
 
-    # The rows that carry the inputs and outputs lie next to the cell's foot,
-    # and the rows that carry only the sources, tails and extractor above
-    # them. The feedback resistors stand beside the loads, so that neither the
-    # input nor the output spines pass them. The cascodes and clamps sit at
-    # the right end of the input row, next to the output spines.
-    set rows {}
-    lappend rows [list vss [concat \
-        [mos_group nmos xm1 {D sumn G inp S taila} xm2 {D sump G inn S taila} vss] \
-        [list [gap]] \
-        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss] \
-        [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]] "" split]
-    lappend rows [list vdd [concat \
-        [mos_group pmos xm7 {D sump G vbp S vdd} xm8 {D sumn G vbp S vdd} vdd] \
-        [mos xmg1 pmos {D vcg G vbp S vdd}] \
-        [mos_group pmos xmo1 {D outp G vbp S vdd} xmo2 {D outn G vbp S vdd} vdd]] well]
-    lappend rows [list "" [resistor_pair rppd xrp xrp vdd outp xrn vdd outn]]
-    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left beside]
-    lappend rows [list vss [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]
-    lappend rows [list vss [concat \
-        [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
-        [mos xmg2 nmos {D vcg G vcg S taila}]]]
-
-    # pseudo-resistor elements, one per side
-    lappend rows [list vss [concat \
-        [mos xfol nmos {D vdd G cp S gp} xfol_p] [mos xsink nmos {D gp G vpr S vss} xsink_p] \
-        [mos xsink nmos {D gn G vpr S vss} xsink_n] [mos xfol nmos {D vdd G cn S gn} xfol_n]]]
-    foreach side {p n} {
-        set b ext$side
-        lappend rows [list c$side [concat \
-            [mos xp1 pmos [list D f$side G g$side S c$side] xp1_$side] \
-            [mos xp2 pmos [list D $b G g$side S c$side] xp2_$side] \
-            [mos xcl3 pmos [list D f$side G f$side S c$side] xcl3_$side] \
-            [mos xcl4 pmos [list D $b G $b S c$side] xcl4_$side]] well]
-        lappend rows [list f$side [mos xcl1 pmos [list D $b G $b S f$side] xcl1_$side] well]
-        lappend rows [list $b [mos xcl2 pmos [list D f$side G f$side S $b] xcl2_$side] well]
-    }
-
-    # Rows that carry the inputs start at the left, next to the input spines.
-    # The others end at the right, next to the output spines, so that every
-    # track runs only as far as it must.
     set width 0.0
     set previous 0.0
     foreach row $rows {
@@ -676,8 +694,6 @@ proc gain_cell {name} {
         set previous $row_width
     }
 
-    # A row placed beside the one before has its tracks above the other
-    # row's lower tracks, which its own tracks to the right spines cross.
     set next 0.0
     foreach row $rows {
         lassign $row bar items well side place
@@ -691,28 +707,21 @@ proc gain_cell {name} {
         set next [expr {max($next, $top + 3.0)}]
     }
 
-    # The inputs have their spines left of the rows and the outputs right of
-    # them, so the wires between cells are short. A quiet net lies between the
-    # two halves of every differential pair, and inputs and outputs never lie
-    # side by side, because a coupling from inn to outp is multiplied by the
-    # cell's gain and loads the stage before.
     set spine_x [dict create]
     set k 0
     foreach net [lreverse $left_nets] {
         dict set spine_x $net [expr {-2.0 - $k * $spine_pitch}]
         incr k
     }
-    # An empty place (-) keeps the spine of fp from the one of extn, as the
-    # coupling between them leaks the input into the extractor.
     set k 0
-    foreach net {outp vdd outn vss sump vcg sumn extp vpr extn - fp vbp fn gp taila gn cp tailb cn} {
-        if {$net ne "-"} {dict set spine_x $net [expr {$width + 2.0 + $k * $spine_pitch}]}
+    foreach net $right_nets {
+        dict set spine_x $net [expr {$width + 2.0 + $k * $spine_pitch}]
         incr k
     }
 
-    # extractor capacitors above the rows, two to a line
+    # capacitors above the rows, each line from the left
     set y [expr {$y + 2.0}]
-    foreach line {{xcep xcep extp xcf_p xcf fp} {xcen xcen extn xcf_n xcf fn}} {
+    foreach line $cap_lines {
         set caps {}
         set tallest 0.0
         foreach {instance key top} $line {
@@ -722,15 +731,16 @@ proc gain_cell {name} {
             set tallest [expr {max($tallest, $half)}]
         }
         set x 0.0
+        set inner 0
         foreach {instance info half top} $caps {
             set x [expr {$x + 3.6 + $half}]
-            draw_cap $instance $info $x [expr {$y + $tallest}] $top vss
+            draw_cap $instance $info $x [expr {$y + $tallest}] $top vss $inner
             set x [expr {$x + $half + 1.0}]
+            set inner 1
         }
         set y [expr {$y + 2 * $tallest + 4.0}]
     }
 
-    set ports {inp inn outp outn vdd vss vbn vbp vpr}
     draw_spines $spine_x $ports -1.0
     foreach net $ports {
         label_at $net metal3 [dict get $spine_x $net] -1.0
@@ -738,15 +748,119 @@ proc gain_cell {name} {
     return $spine_x
 }
 
+# One pseudo-resistor element per side, each from the input a to its stored
+# level b, with its second sink stacked under the first.
+proc element_rows {sink_p sink_n} {
+    set rows {}
+    lappend rows [list vss [concat \
+        [mos xfol nmos {D vdd G cp S gp} xfol_p] [mos xsink nmos {D gp G vpr S _skp} xsink_p] \
+        [mos $sink_p nmos {D _skp G vpr S vss}] [mos $sink_n nmos {D _skn G vpr S vss}] \
+        [mos xsink nmos {D gn G vpr S _skn} xsink_n] [mos xfol nmos {D vdd G cn S gn} xfol_n]]]
+    foreach side {p n} {
+        set b ext$side
+        lappend rows [list c$side [concat \
+            [mos xp1 pmos [list D f$side G g$side S c$side] xp1_$side] \
+            [mos xp2 pmos [list D $b G g$side S c$side] xp2_$side] \
+            [mos xcl3 pmos [list D f$side G f$side S c$side] xcl3_$side] \
+            [mos xcl4 pmos [list D $b G $b S c$side] xcl4_$side]] well]
+        lappend rows [list f$side [mos xcl1 pmos [list D $b G $b S f$side] xcl1_$side] well]
+        lappend rows [list $b [mos xcl2 pmos [list D f$side G f$side S $b] xcl2_$side] well]
+    }
+    return $rows
+}
+
+# gain cell
+
+# The gain cell also holds the dc load that the limiter hangs on its summing
+# nodes (xd2p, xd2n and xtd2 for every cell), with the gates on dcp and dcn,
+# the stored input mean of the cell after it.
+proc gain_cell {name} {
+    # The rows that carry the inputs and outputs lie next to the cell's foot,
+    # and the rows that carry only the sources, tails, level loop and
+    # extractor above them. The feedback resistors stand beside the loads, so
+    # that neither the input nor the output spines pass them. The cascodes and
+    # clamps sit at the right end of the input row, next to the output spines,
+    # and the precharge switches at the left end of the output source row.
+    set rows {}
+    lappend rows [list vss [concat \
+        [mos_group nmos xm1 {D sumn G inp S taila} xm2 {D sump G inn S taila} vss] \
+        [list [gap]] \
+        [mos_group nmos xmc1 {D outp G vcg S sump} xmc2 {D outn G vcg S sumn} vss] \
+        [mos xmk1 nmos {D outp G outp S outn}] [mos xmk2 nmos {D outn G outn S outp}]] "" split]
+    lappend rows [list vdd [concat \
+        [mos_group pmos xpcp {D extp G start S inp} xpcn {D extn G start S inn} vdd] [list [gap]] \
+        [mos_group pmos xmo1 {D outp G lev S vdd} xmo2 {D outn G lev S vdd} vdd]] well split]
+    lappend rows [list "" [resistor_pair rppd xrp xrp vdd outp xrn vdd outn]]
+    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left beside]
+
+    # The bleed sources are a checkerboard over two rows, five and four
+    # fingers of each.
+    lappend rows [list vdd [concat [mos xbd pmos {D vbl G vbl S vdd}] \
+        [mos_group pmos xm7 {D sump G vbl S vdd} xm8 {D sumn G vbl S vdd} vdd {5 4}]] well]
+    lappend rows [list vdd [mos_group pmos xm8 {D sumn G vbl S vdd} xm7 {D sump G vbl S vdd} vdd {5 4} 5] well]
+    lappend rows [list vdd [concat [mos xld pmos {D lev G lev S vdd}] [mos xmg1 pmos {D vcg G vbp S vdd}]] well]
+    lappend rows [list vss [concat \
+        [mos_group nmos xd2p {D sump G dcp S _td} xd2n {D sumn G dcn S _td} vss] \
+        [mos xtd2 nmos {D _td G vbn S vss}] \
+        [mos_group nmos xm3 {D sump G extp S tailb} xm4 {D sumn G extn S tailb} vss]]]
+    lappend rows [list vss [concat \
+        [mos xbfa nmos {D vbl G vbn S _bf}] [mos xbfb nmos {D _bf G vbn S vss}] \
+        [mos_group nmos xm5 {D taila G vbn S vss} xm6 {D tailb G vbn S vss} vss] \
+        [mos xmg2 nmos {D vcg G vcg S taila}]]]
+
+    # level loop
+    lappend rows [list vss [concat \
+        [mos xlfa nmos {D lev G vbn S _lf1}] [mos xlfb nmos {D _lf1 G vbn S _lf2}] \
+        [mos xlfc nmos {D _lf2 G vbn S vss}] \
+        [mos xts1b nmos {D _tsp1 G vbn S vss}] [mos xts1a nmos {D _tsp G vbn S _tsp1}] \
+        [mos_group nmos xso1 {D vdd G nextp S _tsp} xso2 {D vdd G nextn S _tsn} vss] \
+        [mos_group nmos xse1 {D lev G extp S _tsp} xse2 {D lev G extn S _tsn} vss] \
+        [mos xts2a nmos {D _tsn G vbn S _tsn1}] [mos xts2b nmos {D _tsn1 G vbn S vss}]]]
+
+    set rows [concat $rows [element_rows xskp xskn]]
+
+    # The inputs have their spines left of the rows and the outputs right of
+    # them, so the wires between cells are short. A quiet net lies between the
+    # two halves of every differential pair, and inputs and outputs never lie
+    # side by side, because a coupling from inn to outp is multiplied by the
+    # cell's gain and loads the stage before. nextp stands right of fp, so
+    # that the buses from one cell to the next do not overlap.
+    set right_nets {outp vdd outn vss sump vcg sumn vpr fp vbp fn gp taila gn cp tailb cn
+        dcp start dcn vbl nextp lev nextn}
+    set cap_lines {{xcep1 xcep1 extp xcen1 xcen1 extn} {xcen2 xcen2 extn xcep2 xcep2 extp} {xcf_p xcf fp xcf_n xcf fn}}
+    set ports {inp inn outp outn vdd vss vbn vbp vpr fp fn extp extn dcp dcn nextp nextn start}
+    draw_block $name $rows $right_nets $cap_lines $ports
+}
+
+# The last cell's outputs get an extractor of their own, drawn as a fourth
+# block with the start-up source and its capacitor.
+proc output_extractor {name} {
+    set rows {}
+    lappend rows [list vdd [concat \
+        [mos_group pmos xpc4p {D extp G start S inp} xpc4n {D extn G start S inn} vdd] \
+        [mos xst pmos {D start G vbp S vdd}]] well left]
+    lappend rows [list "" [resistor_pair rhigh xrf xrf_p inp fp xrf_n inn fn] "" left]
+    set rows [concat $rows [element_rows xsk4p xsk4n]]
+    set right_nets {vdd vss vpr fp vbp fn gp start gn cp cn}
+    set cap_lines {{xce4p1 xce4p1 extp xce4n1 xce4n1 extn} {xce4n2 xce4n2 extn xce4p2 xce4p2 extp}
+        {xcst1 xcst1 start xcst2 xcst2 start} {xcf_p xcf fp xcf_n xcf fn}}
+    set ports {inp inn vdd vss vbp vpr fp fn extp extn start}
+    draw_block $name $rows $right_nets $cap_lines $ports
+}
+
 # limiter
 
 proc limiter {} {
     global size current_cell bus_pitch
-    set spine_x [gain_cell fmfsk_gain_cell]
+    set cell_spines [gain_cell fmfsk_gain_cell]
     load fmfsk_gain_cell
     select top cell
     lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
     set pitch [expr {$cell_x2 - $cell_x1 + 4.0}]
+    set extractor_spines [output_extractor fmfsk_output_extractor]
+    load fmfsk_output_extractor
+    select top cell
+    lassign [box values] extractor_x1 extractor_y1 extractor_x2 extractor_y2
 
     cellname create fmfsk_limiter
     load fmfsk_limiter
@@ -756,21 +870,32 @@ proc limiter {} {
         getcell fmfsk_gain_cell child 0 0 parent [snap [expr {$k * $pitch}]] 0
         identify x[expr {$k + 1}]
     }
+    set extractor_origin [snap [expr {2 * $pitch + $cell_x2 + 4.0 - $extractor_x1}]]
+    box values 0 0 0 0
+    getcell fmfsk_output_extractor child 0 0 parent $extractor_origin 0
+    identify x4
 
     # nets below the cells, one level each
     # The signal buses lie between vdd and vss, because the bias nets move with
     # the input common mode in the ac bench and would couple into one side only.
-    set levels {vbn vbp vpr vdd positive vss negative}
+    # An empty level (-) on each side of a signal bus keeps the others further
+    # off. The buses to the next cell's front and stored levels lie below.
+    set levels {vbn vbp vpr vdd - positive - vss - negative - start frontp extp extn frontn}
     set net_of(positive) {inp o1p o2p outp}
     set net_of(negative) {inn o1n o2n outn}
+    set net_of(frontp) {f1p f2p f3p f4p}
+    set net_of(frontn) {f1n f2n f3n f4n}
+    set net_of(extp) {e1p e2p e3p e4p}
+    set net_of(extn) {e1n e2n e3n e4n}
+    set net_of(start) {start start start start}
     set bus_y [dict create]
     set k 0
     foreach level $levels {
         dict set bus_y $level [expr {-3.0 - $k * $bus_pitch}]
         incr k
     }
-    set left_end [expr {min(-4.0, [tcl::mathfunc::min {*}[dict values $spine_x]] - 1.0)}]
-    set right_end [expr {2 * $pitch + $cell_x2 + 4.0}]
+    set left_end [expr {min(-4.0, [tcl::mathfunc::min {*}[dict values $cell_spines]] - 1.0)}]
+    set right_end [expr {$extractor_origin + $extractor_x2 + 4.0}]
 
     # termination resistors, inputs reach up to their levels
     set vcm_y [expr {-3.0 - [llength $levels] * $bus_pitch - 12.0}]
@@ -795,36 +920,53 @@ proc limiter {} {
     hwire metal2 $vcm_y $resistor_x(positive) $resistor_x(negative)
     label_at vcm metal2 $resistor_x(positive) $vcm_y
 
-    # cell ports down to their levels
-    set reach [dict create]
+    # block ports down to their levels
+    set cell_ports {vdd vdd 0 vss vss 0 vbn vbn 0 vbp vbp 0 vpr vpr 0 start start 0 \
+        inp positive 0 inn negative 0 outp positive 1 outn negative 1 \
+        fp frontp 0 fn frontn 0 nextp frontp 1 nextn frontn 1 \
+        extp extp 0 extn extn 0 dcp extp 1 dcn extn 1}
+    set extractor_ports {vdd vdd 0 vss vss 0 vbp vbp 0 vpr vpr 0 start start 0 \
+        inp positive 0 inn negative 0 fp frontp 0 fn frontn 0 extp extp 0 extn extn 0}
+    set blocks {}
     for {set k 0} {$k < 3} {incr k} {
-        set offset [expr {$k * $pitch}]
-        foreach {port level index} {vdd vdd 0 vss vss 0 vbn vbn 0 vbp vbp 0 vpr vpr 0 \
-                inp positive 0 inn negative 0 outp positive 1 outn negative 1} {
-            set x [expr {$offset + [dict get $spine_x $port]}]
-            set y [dict get $bus_y $level]
+        lappend blocks [expr {$k * $pitch}] $cell_spines $cell_ports
+    }
+    lappend blocks $extractor_origin $extractor_spines $extractor_ports
+    set reach [dict create]
+    set k 0
+    foreach {offset spines ports} $blocks {
+        foreach {port level index} $ports {
+            set x [expr {$offset + [dict get $spines $port]}]
+            set net [expr {[info exists net_of($level)] ? [lindex $net_of($level) [expr {$k + $index}]] : $level}]
+            dict lappend reach $net [list $x [dict get $bus_y $level]]
+        }
+        incr k
+    }
+
+    # A net that meets only one port, such as the first cell's own front
+    # level, stays inside its block.
+    dict for {net drops} $reach {
+        if {[llength $drops] < 2 && $net ni {inp inn}} continue
+        set xs {}
+        foreach drop $drops {
+            lassign $drop x y
             vwire metal3 $x -1.0 $y
             stack $x $y 2 3
-            if {$level in {positive negative}} {
-                set net [lindex $net_of($level) [expr {$k + $index}]]
-                dict lappend reach $net $x
-            }
+            lappend xs $x
         }
-    }
-    foreach level {vdd vss vbn vbp vpr} {
-        set y [dict get $bus_y $level]
-        hwire metal2 $y $left_end $right_end
-        label_at $level metal2 $left_end $y
-    }
-    foreach level {positive negative} {
-        set y [dict get $bus_y $level]
-        foreach net $net_of($level) {
-            set xs [dict get $reach $net]
-            if {$net in {inp inn}} {lappend xs $resistor_x($level)}
-            if {$net in {outp outn}} {lappend xs $right_end}
-            hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-            if {$net in {inp inn}} {label_at $net metal2 $resistor_x($level) $y}
-            if {$net in {outp outn}} {label_at $net metal2 $right_end $y}
+        if {$net in {vdd vss vbn vbp vpr}} {
+            hwire metal2 $y $left_end $right_end
+            label_at $net metal2 $left_end $y
+            continue
+        }
+        if {$net in {inp inn}} {
+            set level [expr {$net eq "inp" ? "positive" : "negative"}]
+            lappend xs $resistor_x($level)
+            label_at $net metal2 $resistor_x($level) $y
+        }
+        hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        if {$net in {outp outn}} {
+            label_at $net metal2 [tcl::mathfunc::max {*}$xs] $y
         }
     }
 }
