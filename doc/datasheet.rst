@@ -455,11 +455,11 @@ The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV 
 Layout
 ------
 
-Only fmfsk_limiter is drawn. It measures 299.3 um by 401.4 um, 120,145 um2, and is free of DRC errors and matches its schematic in LVS (CI run of commit 7fefe39, drawn limiter's configuration). That DRC run leaves out the density rules, because the configuration does not ask for them on this cell, and signoff runs no antenna rules. The planted fault straight_cross_in_layout, a straight wiring of pair B in cell 2, is caught by LVS in the same run. The extraction holds capacitance only, and signoff's wiring figure for it is 2,397 fF. The bias, driver, detector and filter have no layout, so the area of the whole IP is not known.
+Only fmfsk_limiter is drawn. It measures 600.3 um by 523.3 um, 314,231 um2, and is free of DRC errors and matches its schematic in LVS (`signoff run signoff/fmfsk_limiter.toml` on commit 0b2e096, which gave SIGNOFF PASS). That DRC run leaves out the density rules, because the configuration does not ask for them on this cell, and signoff runs no antenna rules. The planted fault straight_cross_in_layout, a straight wiring of pair B in cell 2, is caught by LVS in the same run. The extraction holds capacitance only, and signoff's wiring figure for it is 4,762 fF. The plates of the nine 10 pF capacitors, each drawn as two MIM halves, cover about a fifth of it. The bias, driver, detector and filter have no layout, so the area of the whole IP is not known.
 
 .. figure:: plots/fmfsk_limiter_layout.png
 
-   The drawn limiter (build/fmfsk_limiter.gds of commit 7fefe39), drawn by `make plots`. The three gain cells stand side by side, with the extractor capacitors above the transistor rows of each cell.
+   The drawn limiter (build/fmfsk_limiter.gds of commit 0b2e096), drawn by scripts/plot_layout.py as in `make plots`. The three gain cells stand side by side, with the extractor capacitors above the transistor rows of each cell, and the block at the right holds the extractor of the limiter's outputs and the start-up capacitor.
 
 Whole-chain waveforms
 ---------------------

@@ -42,7 +42,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 39.3 mV | 4.9 mV (ff) | extracted limiter | met |
 | powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 223.3 us | 476.0 us (ss) | extracted limiter, other blocks schematic | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The extracted limiter's gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 299.3 um by 401.4 um and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver 14.3 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA. The extracted limiter's gain at tt is 23.6 dB in each cell, with tails at 0.39 to 0.40 V, summing nodes at 0.51 to 0.52 V and outputs at 0.67 to 0.68 V (limiter_ac). The limiter's gain spreads widely over mismatch samples, because each cell's offset and level are left to mismatch (design notes, gain under mismatch). The runs at the crossings of process, temperature, supply and passives, and the 2 ms strong-carrier run, are recorded in Corner records. The drawn limiter measures 600.3 um by 523.3 um (signoff run of its own configuration on commit 0b2e096) and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
