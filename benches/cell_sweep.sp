@@ -14,12 +14,25 @@ ecm cm 0 vcm 0 1
 voffp inp cm dc 0 ac 0.5
 voffn cm inn dc 0 ac 0.5
 
-x1 vdd 0 inp inn outp outn vbn vbp vpr fmfsk_gain_cell
+* cell under test, with no dc load on its input
+x1 vdd 0 inp inn outp outn vbn vbp vpr sump sumn extp extn frontp frontn nextfrontp nextfrontn vdd fmfsk_gain_cell
 
-* next cell, for its input capacitance and its load at dc
-x2 vdd 0 outp outn nextp nextn vbn vbp vpr fmfsk_gain_cell
+* next cell, for its input capacitance, its dc load on this cell and its level
+xdlp sump nextp taild 0 sg13_lv_nmos w=3u l=1u
+xdln sumn nextn taild 0 sg13_lv_nmos w=3u l=1u
+xtdl taild vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2
+x2 vdd 0 outp outn afterp aftern vbn vbp vpr nextsump nextsumn nextp nextn nextfrontp nextfrontn afterfrontp afterfrontn vdd fmfsk_gain_cell
+xprp afterp storedp vdd 0 vpr skp afterfrontp fmfsk_pseudo_res
+xskp skp vpr 0 0 sg13_lv_nmos w=0.5u l=4u
+xprn aftern storedn vdd 0 vpr skn afterfrontn fmfsk_pseudo_res
+xskn skn vpr 0 0 sg13_lv_nmos w=0.5u l=4u
+xcsp1 storedp 0 cap_cmim w=57.7u l=57.7u
+xcsp2 storedp 0 cap_cmim w=57.7u l=57.7u
+xcsn1 storedn 0 cap_cmim w=57.7u l=57.7u
+xcsn2 storedn 0 cap_cmim w=57.7u l=57.7u
 
-.nodeset v(x1.extp)=0.7 v(x1.extn)=0.7 v(x2.extp)=0.7 v(x2.extn)=0.7
+.nodeset v(extp)=0.7 v(extn)=0.7 v(nextp)=0.7 v(nextn)=0.7 v(storedp)=0.7 v(storedn)=0.7
+.nodeset v(x1.lev)=0.6 v(x2.lev)=0.6
 
 .control
 let offsets = (vector(97) - 48) * 2.5m

@@ -32,15 +32,15 @@ xwgns gns 0 cparasitic c=10f
 
 * the stored levels start from the operating point, where they equal their
 * input levels
-.nodeset v(xlimw.x1.extp)=0.7 v(xlimw.x1.extn)=0.7 v(xlimw.x2.extp)=0.7 v(xlimw.x2.extn)=0.7
-.nodeset v(xlimw.x3.extp)=0.7 v(xlimw.x3.extn)=0.7
-.nodeset v(xlimw.x1_extp)=0.7 v(xlimw.x1_extn)=0.7 v(xlimw.x2_extp)=0.7 v(xlimw.x2_extn)=0.7
-.nodeset v(xlimw.x3_extp)=0.7 v(xlimw.x3_extn)=0.7
+.nodeset v(xlimw.e1p)=0.7 v(xlimw.e1n)=0.7 v(xlimw.e2p)=0.7 v(xlimw.e2n)=0.7 v(xlimw.e3p)=0.7 v(xlimw.e3n)=0.7 v(xlimw.e4p)=0.7 v(xlimw.e4n)=0.7
+.nodeset v(xlimw.f1p)=0.7 v(xlimw.f1n)=0.7 v(xlimw.f2p)=0.7 v(xlimw.f2n)=0.7 v(xlimw.f3p)=0.7 v(xlimw.f3n)=0.7 v(xlimw.f4p)=0.7 v(xlimw.f4n)=0.7 v(xlimw.start)=1.1
+.nodeset v(xlimw.x1.lev)=0.45 v(xlimw.x2.lev)=0.45 v(xlimw.x3.lev)=0.45
+.nodeset v(xlimw.x1_lev)=0.45 v(xlimw.x2_lev)=0.45 v(xlimw.x3_lev)=0.45
 .nodeset v(xdrvw.gbp)=0.7 v(xdrvw.gbn)=0.7 v(xdrvw.sgla)={vdd} v(xdrvw.slice)=0 v(xdrvw.sglb)=0 v(xdrvw.sglbb)={vdd}
-.nodeset v(xlims.x1.extp)=0.7 v(xlims.x1.extn)=0.7 v(xlims.x2.extp)=0.7 v(xlims.x2.extn)=0.7
-.nodeset v(xlims.x3.extp)=0.7 v(xlims.x3.extn)=0.7
-.nodeset v(xlims.x1_extp)=0.7 v(xlims.x1_extn)=0.7 v(xlims.x2_extp)=0.7 v(xlims.x2_extn)=0.7
-.nodeset v(xlims.x3_extp)=0.7 v(xlims.x3_extn)=0.7
+.nodeset v(xlims.e1p)=0.7 v(xlims.e1n)=0.7 v(xlims.e2p)=0.7 v(xlims.e2n)=0.7 v(xlims.e3p)=0.7 v(xlims.e3n)=0.7 v(xlims.e4p)=0.7 v(xlims.e4n)=0.7
+.nodeset v(xlims.f1p)=0.7 v(xlims.f1n)=0.7 v(xlims.f2p)=0.7 v(xlims.f2n)=0.7 v(xlims.f3p)=0.7 v(xlims.f3n)=0.7 v(xlims.f4p)=0.7 v(xlims.f4n)=0.7 v(xlims.start)=1.1
+.nodeset v(xlims.x1.lev)=0.45 v(xlims.x2.lev)=0.45 v(xlims.x3.lev)=0.45
+.nodeset v(xlims.x1_lev)=0.45 v(xlims.x2_lev)=0.45 v(xlims.x3_lev)=0.45
 .nodeset v(xdrvs.gbp)=0.7 v(xdrvs.gbn)=0.7 v(xdrvs.sgla)={vdd} v(xdrvs.slice)=0 v(xdrvs.sglb)=0 v(xdrvs.sglbb)={vdd}
 
 * the stored levels move by a few mV, so the last 45 periods of 120 us are judged
@@ -48,20 +48,20 @@ xwgns gns 0 cparasitic c=10f
 .param t1=21.099u t2=120u
 
 * pair b gate mean against pair a gate mean
-.meas tran dwx1p avg par('v(xlimw.x1.extp)-v(inpw)') from={t1} to={t2}
-.meas tran dwx1n avg par('v(xlimw.x1.extn)-v(innw)') from={t1} to={t2}
-.meas tran dwx2p avg par('v(xlimw.x2.extp)-v(xlimw.o1p)') from={t1} to={t2}
-.meas tran dwx2n avg par('v(xlimw.x2.extn)-v(xlimw.o1n)') from={t1} to={t2}
-.meas tran dwx3p avg par('v(xlimw.x3.extp)-v(xlimw.o2p)') from={t1} to={t2}
-.meas tran dwx3n avg par('v(xlimw.x3.extn)-v(xlimw.o2n)') from={t1} to={t2}
+.meas tran dwx1p avg par('v(xlimw.e1p)-v(inpw)') from={t1} to={t2}
+.meas tran dwx1n avg par('v(xlimw.e1n)-v(innw)') from={t1} to={t2}
+.meas tran dwx2p avg par('v(xlimw.e2p)-v(xlimw.o1p)') from={t1} to={t2}
+.meas tran dwx2n avg par('v(xlimw.e2n)-v(xlimw.o1n)') from={t1} to={t2}
+.meas tran dwx3p avg par('v(xlimw.e3p)-v(xlimw.o2p)') from={t1} to={t2}
+.meas tran dwx3n avg par('v(xlimw.e3n)-v(xlimw.o2n)') from={t1} to={t2}
 .meas tran dwdrvp avg par('v(xdrvw.gbp)-v(limpw)') from={t1} to={t2}
 .meas tran dwdrvn avg par('v(xdrvw.gbn)-v(limnw)') from={t1} to={t2}
-.meas tran dsx1p avg par('v(xlims.x1.extp)-v(inps)') from={t1} to={t2}
-.meas tran dsx1n avg par('v(xlims.x1.extn)-v(inns)') from={t1} to={t2}
-.meas tran dsx2p avg par('v(xlims.x2.extp)-v(xlims.o1p)') from={t1} to={t2}
-.meas tran dsx2n avg par('v(xlims.x2.extn)-v(xlims.o1n)') from={t1} to={t2}
-.meas tran dsx3p avg par('v(xlims.x3.extp)-v(xlims.o2p)') from={t1} to={t2}
-.meas tran dsx3n avg par('v(xlims.x3.extn)-v(xlims.o2n)') from={t1} to={t2}
+.meas tran dsx1p avg par('v(xlims.e1p)-v(inps)') from={t1} to={t2}
+.meas tran dsx1n avg par('v(xlims.e1n)-v(inns)') from={t1} to={t2}
+.meas tran dsx2p avg par('v(xlims.e2p)-v(xlims.o1p)') from={t1} to={t2}
+.meas tran dsx2n avg par('v(xlims.e2n)-v(xlims.o1n)') from={t1} to={t2}
+.meas tran dsx3p avg par('v(xlims.e3p)-v(xlims.o2p)') from={t1} to={t2}
+.meas tran dsx3n avg par('v(xlims.e3n)-v(xlims.o2n)') from={t1} to={t2}
 .meas tran dsdrvp avg par('v(xdrvs.gbp)-v(limps)') from={t1} to={t2}
 .meas tran dsdrvn avg par('v(xdrvs.gbn)-v(limns)') from={t1} to={t2}
 
@@ -72,20 +72,20 @@ xwgns gns 0 cparasitic c=10f
 * about 4 ut above the tails, so only the strong carrier is held to the limit
 * and the weak carrier's figure is printed beside it.
 .meas tran ut avg par('8.617e-5*(temper+273.15)') from={t1} to={t2}
-.meas tran vwx1p avg par('v(xlimw.x1.sump)-v(xlimw.x1.tailb)') from={t1} to={t2}
-.meas tran vwx1n avg par('v(xlimw.x1.sumn)-v(xlimw.x1.tailb)') from={t1} to={t2}
-.meas tran vwx2p avg par('v(xlimw.x2.sump)-v(xlimw.x2.tailb)') from={t1} to={t2}
-.meas tran vwx2n avg par('v(xlimw.x2.sumn)-v(xlimw.x2.tailb)') from={t1} to={t2}
-.meas tran vwx3p avg par('v(xlimw.x3.sump)-v(xlimw.x3.tailb)') from={t1} to={t2}
-.meas tran vwx3n avg par('v(xlimw.x3.sumn)-v(xlimw.x3.tailb)') from={t1} to={t2}
+.meas tran vwx1p avg par('v(xlimw.s1p)-v(xlimw.x1.tailb)') from={t1} to={t2}
+.meas tran vwx1n avg par('v(xlimw.s1n)-v(xlimw.x1.tailb)') from={t1} to={t2}
+.meas tran vwx2p avg par('v(xlimw.s2p)-v(xlimw.x2.tailb)') from={t1} to={t2}
+.meas tran vwx2n avg par('v(xlimw.s2n)-v(xlimw.x2.tailb)') from={t1} to={t2}
+.meas tran vwx3p avg par('v(xlimw.s3p)-v(xlimw.x3.tailb)') from={t1} to={t2}
+.meas tran vwx3n avg par('v(xlimw.s3n)-v(xlimw.x3.tailb)') from={t1} to={t2}
 .meas tran vwdrvp avg par('v(xdrvw.outp)-v(xdrvw.tailb)') from={t1} to={t2}
 .meas tran vwdrvn avg par('v(xdrvw.outn)-v(xdrvw.tailb)') from={t1} to={t2}
-.meas tran vsx1p avg par('v(xlims.x1.sump)-v(xlims.x1.tailb)') from={t1} to={t2}
-.meas tran vsx1n avg par('v(xlims.x1.sumn)-v(xlims.x1.tailb)') from={t1} to={t2}
-.meas tran vsx2p avg par('v(xlims.x2.sump)-v(xlims.x2.tailb)') from={t1} to={t2}
-.meas tran vsx2n avg par('v(xlims.x2.sumn)-v(xlims.x2.tailb)') from={t1} to={t2}
-.meas tran vsx3p avg par('v(xlims.x3.sump)-v(xlims.x3.tailb)') from={t1} to={t2}
-.meas tran vsx3n avg par('v(xlims.x3.sumn)-v(xlims.x3.tailb)') from={t1} to={t2}
+.meas tran vsx1p avg par('v(xlims.s1p)-v(xlims.x1.tailb)') from={t1} to={t2}
+.meas tran vsx1n avg par('v(xlims.s1n)-v(xlims.x1.tailb)') from={t1} to={t2}
+.meas tran vsx2p avg par('v(xlims.s2p)-v(xlims.x2.tailb)') from={t1} to={t2}
+.meas tran vsx2n avg par('v(xlims.s2n)-v(xlims.x2.tailb)') from={t1} to={t2}
+.meas tran vsx3p avg par('v(xlims.s3p)-v(xlims.x3.tailb)') from={t1} to={t2}
+.meas tran vsx3n avg par('v(xlims.s3n)-v(xlims.x3.tailb)') from={t1} to={t2}
 .meas tran vsdrvp avg par('v(xdrvs.outp)-v(xdrvs.tailb)') from={t1} to={t2}
 .meas tran vsdrvn avg par('v(xdrvs.outn)-v(xdrvs.tailb)') from={t1} to={t2}
 

@@ -16,13 +16,13 @@ rsn sn inn 750 noisy=0
 * this ngspice has no noise analysis under klu, so the sparse solver is used here
 .options sparse
 
-* the extractor nodes sit on 4 pF behind some 10 Mohm and the driver's inverters
+* the extractor nodes sit on 10 pF behind some 10 Mohm and the driver's inverters
 * have no preferred state, so newton needs a start. The cell output level stays
 * near 0.7 V at every corner, and a start from vdd - 0.56 V failed at ss.
-.nodeset v(xlim.x1.extp)=0.7 v(xlim.x1.extn)=0.7 v(xlim.x2.extp)=0.7 v(xlim.x2.extn)=0.7
-.nodeset v(xlim.x3.extp)=0.7 v(xlim.x3.extn)=0.7
-.nodeset v(xlim.x1_extp)=0.7 v(xlim.x1_extn)=0.7 v(xlim.x2_extp)=0.7 v(xlim.x2_extn)=0.7
-.nodeset v(xlim.x3_extp)=0.7 v(xlim.x3_extn)=0.7
+.nodeset v(xlim.e1p)=0.7 v(xlim.e1n)=0.7 v(xlim.e2p)=0.7 v(xlim.e2n)=0.7 v(xlim.e3p)=0.7 v(xlim.e3n)=0.7 v(xlim.e4p)=0.7 v(xlim.e4n)=0.7
+.nodeset v(xlim.f1p)=0.7 v(xlim.f1n)=0.7 v(xlim.f2p)=0.7 v(xlim.f2n)=0.7 v(xlim.f3p)=0.7 v(xlim.f3n)=0.7 v(xlim.f4p)=0.7 v(xlim.f4n)=0.7 v(xlim.start)=1.1
+.nodeset v(xlim.x1.lev)=0.45 v(xlim.x2.lev)=0.45 v(xlim.x3.lev)=0.45
+.nodeset v(xlim.x1_lev)=0.45 v(xlim.x2_lev)=0.45 v(xlim.x3_lev)=0.45
 .nodeset v(xdrv.gbp)=0.7 v(xdrv.gbn)=0.7
 .nodeset v(xdrv.sgla)={vdd} v(xdrv.slice)=0 v(xdrv.sglb)=0 v(xdrv.sglbb)={vdd} v(lop)={vdd} v(lon)=0 v(gp)={vdd}
 

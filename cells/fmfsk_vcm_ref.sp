@@ -9,7 +9,7 @@ xma sum vcm taila vss sg13_lv_nmos w=5u l=0.5u  ; one finger of pair a
 xmta taila vbn vss vss sg13_lv_nmos w=4u l=1u ng=2  ; two units, less the diode's one
 
 * pair b half
-xmb sum vcm tailb vss sg13_lv_nmos w=4u l=0.25u  ; one finger of pair b
+xmb sum vcm tailb vss sg13_lv_nmos w=3.5u l=0.35u  ; one finger of pair b
 xmtb tailb vbn vss vss sg13_lv_nmos w=2u l=1u  ; one unit
 
 * bleed

@@ -107,6 +107,18 @@ DC gain left by the feedforward cancellation
 Whole-chain operating point
    The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Beyond about 0.1 V the balanced pair saturates at a few nA, so the extractor node has almost no DC conductance (a diagnostic 100 Mohm in parallel converged). Four clamp PMOS in each element now hold its nodes within one threshold of each other and stay off at the 50 mV left after the low-pass. The 192-finger vpr replica was a second stiff node and is now 8 fingers at 1/24 of a unit. The driver's slicer and inverters sit at their trip point when the input is balanced, so the slicer has 0.1 uA of hysteresis (about 3 mV at sgl). A full-strength hysteresis converged at ss but latched the slicer. With these and the equalised pairs, tt and ff converge. At ss the limiter with the driver still failed while the cells had the cross pair. With the cascoded cell the limiter alone converges at every corner, and with the driver as load Newton still stalls at ss on the slicer at its trip point. The limiter_ac and noise benches therefore put 20 mV in series with one driver input (it carries no signal and the driver's extractor removes it) and start the extractor nodes at 0.7 V, near the output level at every corner. A start from vdd - 0.56 V fell back to a transient operating point in 2 of 20 ss mismatch samples, and the start from 0.7 V still falls back in 1 of 20 (sample 14). Setting the slicer's nodes to the state that the 20 mV selects made it worse (3 of 20), so the convergence at ss with mismatch stays open. ngspice's optran with a 3 ms transient produced NaN and is not used.
 
+Nodesets on nodes that the netlist lacks
+   ngspice ignores a .nodeset on a node that the netlist lacks when its value is a number, so the benches name the extractor nodes in both the schematic form (xlim.x1.extp) and the flat extracted form (xlim.x1_extp). A value written as an expression ({vdd-0.62}) on such a node stopped every bench with a nodeset syntax error instead (signoff sim of limiter_ac, extractor, duty and noise with the present limiter, tt, ss and ff), so the level-loop nodes start at 0.6 V, near their level at every corner.
+
+Fractions made by a longer channel
+   The first level-controlled cell made its quarter and half currents from the bias unit (2u/1u on vbn) with a longer channel. In this kit a longer channel has a lower threshold, so a 2u/2u device carries 0.79, 0.88 and 0.75 of a unit at tt, ss and ff and a 2u/4u device far more than a quarter. The bleeds then carried about 6.5 uA against pair B's 4 uA, the cascodes were left 1 to 3.5 uA, and the first cell's outputs sat at 1.04, 1.08 and 1.00 V (signoff sim of limiter_ac on the schematic). Fractions are now whole units in series: two give 0.42 to 0.43 and three 0.26 to 0.28 of a unit at tt, ss and ff, and two of the element's 0.5u/4u sinks in series give 0.43 to 0.44 of one where a 0.5u/9.6u sink gave 0.52 to 0.71 (private deck frac.sh on the bias block's lines). The bleeds are nine fingers of their own diode, which two units in series feed, and the output sources three fingers of the level diode.
+
+Output level under a limited carrier
+   When a limited carrier steers pair A fully, its tail node rises by up to 75 mV, the tail's drain conductance adds about 0.5 uA, and a cell's output mean falls by 33 mV at 0.1 V of input and 69 mV at 0.3 V at ss (private deck with one cell, its pair B gates and level sense held). While the level loop read the next cell's stored means, which follow at the extractor's pace, the strong-carrier shift at ss read 46.0 mV (extractor bench). Each level loop now reads the front node of the next cell's extractor (2 Mohm and 1 pF, 80 kHz), where about 50 mV of the limited carrier is left, so it also holds the level while the cell limits, and the shift reads 13.9, 24.9 and 3.8 mV at tt, ss and ff.
+
+Power-up with 10 pF stored levels
+   The extractor elements run at 0.43 of the driver element's current into 10 pF, so from 0 V the stored levels would take milliseconds to charge, and the review of the sizing put the settling at 0.9, 1.7 and 0.3 ms at tt, ss and ff. A PMOS switch from each cell input to its stored level now conducts while start, a 10 pF node charged from vbp by about 50 nA, stays below about 0.3 V, some 60 us after the supply ramp. powerup reads 31.6, 45.0 and 29.3 us at tt, ss and ff (signoff sim of powerup on the schematic limiter).
+
 Mirror error from drain-induced barrier lowering
    One vbp unit delivered 1.38 uA and the tails 12 to 18 % more than their ratio, because the reference diode sat at 0.27 V while the mirrored drains sat at 0.41 to 0.74 V, and these NMOS change their current by about 10 % per 0.1 V even at l=4u. The reference now sits under a wide diode that puts its drain near the tail level, and the vbp leg has a cascode gated from the reference. A unit sink at 0.41 V now carries 1.04 uA.
 
