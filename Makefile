@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/fmfskifstrip.sim.discriminator+fsk2
 OPENVAF ?= openvaf
 MODEL := build/model/fmfskifstrip.osdi
+ENVELOPE := build/model/fmfskifstrip_envelope.osdi
 
 .PHONY: all build model layout demo test unit signoff plots crossings extractor-settling clean
 
@@ -18,9 +19,13 @@ build: benches/fsk2_source.inc model
 benches/fsk2_source.inc: scripts/fsk2.tcl
 	tclsh scripts/fsk2.tcl source > $@
 
-model: $(MODEL)
+model: $(MODEL) $(ENVELOPE)
 
 $(MODEL): model/fmfskifstrip.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+$(ENVELOPE): model/fmfskifstrip_envelope.va
 	@mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
@@ -49,7 +54,7 @@ test: build unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: build $(MODEL) layout $(MERGED)
+signoff: build $(MODEL) $(ENVELOPE) layout $(MERGED)
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
