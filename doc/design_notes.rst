@@ -187,3 +187,9 @@ Wiring capacitance on the cell outputs
    The first drawing gave each cell output 127 fF of wiring capacitance (Magic's extraction, cell 1's negative output), and the extracted limiter's cell poles fell to 2.7 to 4.4 MHz at tt against 7.6 MHz on the schematic. The largest part was 40 fF between the two halves of each output, which counts twice for a differential signal, from metal2 tracks on neighbouring levels that ran the full width of their rows to spines on the far side of the extractor capacitors. With every wiring capacitor removed from the extracted netlist, the upper corner returned to 3.72 MHz at tt, and with only those on the signal nets kept it stayed at 2.40 MHz, so the loss belongs to the signal wiring (private limiter_ac runs with the layout key). The rows now end next to their spines, the two halves of a differential net never take neighbouring track levels, the spines and signal buses are spaced at 1.4 and 1.6 um, the input spines stand left of the rows, and the capacitors moved above the rows. Cell 1's negative output now carries 39 fF, 4.6 fF of it to the positive output, and the upper corner of the extracted limiter is 2.81, 2.46 and 3.39 MHz at tt, ss and ff (limiter_ac with the layout key, private runs on the committed script), against 3.62, 3.17 and 4.32 MHz on the schematic. lim_fhigh at ss therefore still misses by 2 %. Shorter load segments (18 of 22.4 um in place of 4 of 101 um) took 4 fF of wiring off each output but lowered the upper corner to 2.75 and 2.41 MHz at tt and ss, because every segment adds heads and end capacitance, and rhigh segments of 38 um in place of 50 um changed nothing (2.46 MHz at ss). Both were left out.
 
    A second redraw took the rest. Single fingers give each cell output four drains of its own on the cascode (6.8 um2 and 42.7 um of edge against 3.8 um2 and 21.5 um in the schematic's ng=4 model), about 3.4 fF more at 0.7 V. The cascodes are now two-finger devices with the output on the shared middle drain, which alone raised the upper corner at ss from 2.46 to 2.52 MHz. The rhigh row had stood at the foot of the cell, 50 um tall, and both the input and the output spines ran past it. It now stands beside the loads, the cascodes and clamps moved to the right end of the pair A row and the output sources to the right end of their row, both halves of a differential net get the same track neighbours, and the cells stand 4 um apart in place of 12 um. Cell 1's negative output now carries 27.3 fF (12.2 fF to vss, 2.3 fF to the positive output), the limiter's outputs 18 to 19 fF, and the cell is 86 um shorter. The extracted upper corner is 3.13, 2.74 and 3.76 MHz at tt, ss and ff, and limiter_drawn reads 70.94, 75.99 and 63.96 dB (signoff sim of limiter_ac on the models configuration with the layout key, and signoff run of the drawn limiter, on commit 5f37aa9). An empty track beside each output track took another 1.7 fF off but lowered the drawn gain at ff to 63.93 dB, and equal spine lengths for the two halves of each net gave 63.92 dB, because the unequal couplings that they bring matter more than the capacitance. Neither was kept.
+
+Model
+-----
+
+Sensitivity set by the limiter's wideband noise
+   The specification asks for 15 uV rms at 1e-3 bit errors. The limiter's input noise (31.7 nV/rtHz at tt from the noise bench) spreads over its whole bandwidth, about 56 uV rms up to the 3.1 MHz upper corner, so at 15 uV the signal is some 11 dB below the noise at the limiter's input and the noise takes over its zero crossings. The passband model's dout noise at 15 uV was 67.8 mV against an eye half opening of 75 mV (hand run at tt with the sensitivity bench's 32-bit calibration pattern), and the sensitivity bench gives 45.0, 36.7 and 61.0 uV rms at tt, ss and ff (Sensitivity). Only less noise outside the IF band would move it, by a band-pass between the cells or a lower limiter bandwidth, and neither is in the architecture, so the figure stands on the pending list.

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - The model's tank detunes at 25 steps a period, and a 10,000-bit passband record is too long.
      - medium
-     - Every tank transient in the benches uses a 22 ns maximum step, a hundredth of the carrier period. The passband model runs at a hundredth of the period of the highest carrier in each record, and its steady-carrier test holds the tank phase slope within 1 % of 2Q/f0. The complex-envelope form is not built yet and stays on the pending list with the sensitivity.
-     - model (rows model_step and model_phase_slope)
+     - Every tank transient in the benches uses a 22 ns maximum step, a hundredth of the carrier period. The passband model runs at a hundredth of the period of the highest carrier in each record, and its steady-carrier test holds the tank phase slope within 1 % of 2Q/f0. The complex-envelope form (Sensitivity) holds its tank phase slope within 0.07 % of 2Q/f0 at a 2 us step, and its kd within 0.7 % of the passband form's.
+     - model (rows model_step and model_phase_slope), and the sensitivity bench's envelope_phase_slope_error_pct
    * - R11
      - At ss the 0.53 V output level must hold the next pair's VGS and tail with about 30 mV to spare.
      - medium
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S3
      - The sensitivity model filters the limiter's own noise to the 15 kHz IF band, which makes the recorded sensitivity far too good.
      - high
-     - Not built yet. The rule is written into the pending row of the sensitivity record: only the signal and the source noise pass the 15 kHz filter, and the limiter's noise is added after it over the whole limiter bandwidth.
-     - sensitivity (pending)
+     - Fixed. Only the signal and the source noise pass the 15 kHz filter, and the limiter's noise is added after it. The envelope carries that noise within about 250 kHz of the carrier, so its scale is calibrated against noisy passband runs whose noise reaches past the cells' poles. The sensitivity then comes out at 36.7 to 61.0 uV rms against 15 uV (Sensitivity).
+     - sensitivity (stretch, not met)
    * - C1
      - The element's rhigh low-pass loads every cell output by about 1.3 uS at ff, which cost about 2 dB of limiter gain.
      - high

@@ -1,7 +1,7 @@
 Model parameters
 ================
 
-The behavioural model (model/fmfskifstrip.va, compiled by `make` with OpenVAF) has one Verilog-A module for each block, and the model bench (scripts/model_bench.tcl, bench model) takes every parameter from simulations of the transistor-level blocks at the corner being judged. The tanks, the termination and the rated load stay as the SPICE elements of benches/board.inc, and the quadrature capacitors and the quad's gate capacitance are SPICE capacitors of the measured value. The limiter is simulated as its extracted netlist with the fingers folded, every other block as its schematic with estimated wire loads.
+The behavioural model (model/fmfskifstrip.va, compiled by `make` with OpenVAF) has one Verilog-A module for each block, and the model bench (scripts/model_bench.tcl, bench model) takes every parameter from simulations of the transistor-level blocks at the corner being judged. The block simulations are in scripts/model_blocks.tcl, which the sensitivity bench runs too (Sensitivity). The tanks, the termination and the rated load stay as the SPICE elements of benches/board.inc, and the quadrature capacitors and the quad's gate capacitance are SPICE capacitors of the measured value. The limiter is simulated as its extracted netlist with the fingers folded, every other block as its schematic with estimated wire loads.
 
 Equations
 ---------

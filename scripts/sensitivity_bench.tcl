@@ -45,6 +45,11 @@ for {set step 0} {$step < 10} {incr step} {
 set start_level 45e-6
 set bracket_factor 1.5
 set resolution 1.12
+
+# The header's gear and reltol 1e-4 take about three times the steps on a
+# noisy envelope, which holds no LC for the trapezoidal rule to detune. The
+# noisy passband records take reltol 1e-3 for the same reason, and keep
+# gear and the step of a hundredth of the carrier period.
 set envelope_options ".options method=trap reltol=1e-3 interp"
 set passband_options ".options reltol=1e-3 interp"
 

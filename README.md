@@ -35,7 +35,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.24 % | 0.45 % (ss) | model | met in the same run |
 | model_step (own), model steps per carrier period | at least 100 | 100.0 | 100.0 | model | met in the same run |
 | lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | extracted limiter | met |
-| sensitivity (stretch) | at most 15 uV rms | | | | not built |
+| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 45.0 uV | 61.0 uV (ff) | complex-envelope model, calibrated against the passband model | not met in the sensitivity bench run on commit 5e5319a (Sensitivity), stretch |
 | lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 3.4 to 11.7 kHz except sample 1 at 110.7 kHz | 110.7 kHz (tt sample 1), ss samples 1 and 4 at 80.5 and 46.4 kHz | extracted limiter | open |
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
 | extractor_shift (own), strong carrier | at most 30 mV | 9.9 mV | 22.7 mV (ss) | extracted limiter | met |
@@ -53,6 +53,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 | `make plots` | runs the discriminator, powerup, waveform and limiter_ac benches at tt and redraws the datasheet's plots in doc/plots/ (the ss and ff discriminator curves come from a whole sign-off run left in build/, or from FULL_RUN) |
 | `make crossings` | runs the shortest benches at the crossings and at the skewed corners sf and fs (outside CI) |
 | `make extractor-settling` | runs the 2 ms strong-carrier extractor bench at tt, ss and ff (outside CI) |
+| `make model` | compiles both forms of the model, model/fmfskifstrip.va and the complex-envelope form model/fmfskifstrip_envelope.va, into build/model |
 | `make test` | the own tests (`tclsh tests/run.tcl`), then the limiter's extraction with its fingers folded (build/fmfsk_limiter.merged.spice) and `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`. Its last line counts the own tests and the sign-off configurations whose verdict is SIGNOFF PASS or SIGNOFF OPEN.
@@ -66,7 +67,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | IHP SG13G2 kit under $PDK_ROOT | sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, cparasitic |
 | Magic 8.3 with the kit's tech files, netgen, KLayout and its Python module | the limiter layout, its DRC, LVS and extraction (`$PYTHON_EXE` adds the resistor layers that Magic omits) |
-| OpenVAF | compiles the behavioural model (model/fmfskifstrip.va) into the OSDI library that ngspice loads |
+| OpenVAF | compiles both forms of the behavioural model into the OSDI libraries that ngspice loads |
 | GNU make | build and test entry points |
 | gnuplot | the datasheet plots (`make plots`), outside CI |
 
@@ -75,9 +76,9 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 50.1 uA, driver
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, fmfsk_top wires them |
-| model/ | the Verilog-A behavioural model, one module for each block |
+| model/ | the Verilog-A behavioural model, one module for each block, in passband form and in complex-envelope form |
 | benches/ | the ngspice testbenches, one for each figure group, with the board parts (termination, tanks, load) in board.inc |
-| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, the model bench with its measurements (4-FSK level separation, tank phase), and the step that folds the extracted limiter's parallel fingers into one device each |
+| scripts/ | the measurements that are more than a plain .meas (duty cycle, least-squares slope and residual, bit slicer), the 2-FSK source generator, the model bench with its measurements (4-FSK level separation, tank phase), the sensitivity bench with its bit slicer and search, and the step that folds the extracted limiter's parallel fingers into one device each |
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
 | tests/ | tests of the measurement scripts, the plot data and the finger folding, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
@@ -89,7 +90,6 @@ Every item below except the last two also stands on signoff/pending, with its re
 
 | item | reason |
 |---|---|
-| sensitivity record (stretch row) | needs the complex-envelope form of the model, not built yet. The passband model and its bench are built (Model parameters) |
 | planted faults uncrossed_cancel_pair and small_quad_cap | not built yet. uncrossed_cancel_pair is to be caught by spec:duty, which fails without it. straight_cross_in_layout is built and caught by LVS |
 | level control of the gain cells | the cells have no level control, and their own offset reaches the next cell, so their gain spreads over mismatch samples. Three attempts are recorded in the design notes (gain under mismatch) |
 | limiter gain at the ff crossing | the schematic gives 61.4 dB and the extracted limiter 61.3 dB at ff, 70 C and 1.14 V, below the 64 dB that the schematic is to hold at every corner (Corner records, crossings) |
