@@ -63,6 +63,32 @@ proc sensitivity::check_pairs {samples pattern} {
     }
 }
 
+# Every row of a record that lies in the settled part of a bit, from
+# settle seconds after the bit's start to its end, with that bit's value.
+# Bit n starts at lead plus n periods, and rows before the lead are left
+# out. Returns {samples bits}.
+proc sensitivity::bit_windows {times values pattern lead period settle} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "sensitivity: [llength $times] times against [llength $values] values"
+    }
+    set count [llength $pattern]
+    if {[lindex $times end] < $lead + $count * $period} {
+        error "sensitivity: the record ends before bit [expr {$count - 1}] does"
+    }
+    set samples {}
+    set bits {}
+    foreach time $times value $values {
+        set bit [expr {int(floor(($time - $lead) / $period))}]
+        if {$bit < 0 || $bit >= $count || $time - $lead - $bit * $period < $settle} {
+            continue
+        }
+        lappend samples $value
+        lappend bits [lindex $pattern $bit]
+    }
+    sensitivity::check_pairs $samples $bits
+    return [list $samples $bits]
+}
+
 # Bits that fall on the wrong side of a fixed threshold. A 1 is the upper
 # frequency and reads high at dout.
 proc sensitivity::errors {samples pattern threshold} {

@@ -36,13 +36,14 @@ set source_sample 10e-6
 set passband_sample 50e-9
 set highest [expr {$carrier + $sensitivity::deviation}]
 set passband_step [expr {floor(1e12 / (100 * $highest)) * 1e-12}]
-set calibration_levels {30e-6 60e-6}
+set calibration_levels {20e-6 40e-6}
 set calibration_bits 32
 set curve_levels {}
 for {set step 0} {$step < 10} {incr step} {
     lappend curve_levels [expr {5e-6 * 2 ** (0.5 * $step)}]
 }
-set start_level 45e-6
+set settle 150e-6
+set start_level 30e-6
 set bracket_factor 1.5
 set resolution 1.12
 
@@ -245,51 +246,28 @@ proc run_record {form bits level noise filtered seeds name} {
     return [list [measure::column $table time] [measure::column $table v(dout)]]
 }
 
-# rms of the difference of two records on the same time grid, after the
-# lead. The interpolated grids may end a row apart.
-proc difference_rms {clean noisy} {
-    global first_centre output_step
-    lassign $clean times values
-    lassign $noisy noisy_times noisy_values
-    set rows [expr {min([llength $times], [llength $noisy_times])}]
-    if {abs([llength $times] - [llength $noisy_times]) > 1} {
-        error "sensitivity bench: records of [llength $times] and [llength $noisy_times] rows"
-    }
-    set sum 0.0
-    set count 0
-    for {set row 0} {$row < $rows} {incr row} {
-        set time [lindex $times $row]
-        if {abs($time - [lindex $noisy_times $row]) > 1e-3 * $output_step} {
-            error "sensitivity bench: the records part at $time s"
-        }
-        if {$time >= $first_centre} {
-            set sum [expr {$sum + ([lindex $noisy_values $row] - [lindex $values $row]) ** 2}]
-            incr count
-        }
-    }
-    if {!$count} {
-        error "sensitivity bench: no rows after the lead"
-    }
-    return [expr {sqrt($sum / $count)}]
+# eye quality over the settled part of every bit
+proc record_quality {record bits} {
+    global lead_time bit_period settle
+    lassign $record times values
+    return [sensitivity::eye_q {*}[sensitivity::bit_windows $times $values $bits $lead_time $bit_period $settle]]
 }
 
 # calibration
 # The passband model and the envelope run the same pattern at the pins,
 # without the IF filter and the source noise, with the limiter noise alone.
 # At each calibration level the envelope's limiter noise is scaled so that
-# its dout noise matches the passband's, because the envelope carries the
+# its eye quality matches the passband's, because the envelope carries the
 # noise only within half its sample rate of the carrier.
 lassign [sensitivity::pattern $calibration_bits $sensitivity::seed] calibration_pattern
 set seeds {11 12 13 14}
-set passband_clean [run_record passband $calibration_pattern [lindex $calibration_levels 0] 0 0 $seeds passband_clean]
-set envelope_clean [run_record envelope $calibration_pattern [lindex $calibration_levels 0] 0 0 $seeds envelope_clean]
-set envelope_noises {}
+set envelope_qualities {}
 foreach level $curve_levels {
     set name [format envelope_noisy_%.0fnv [expr {1e9 * $level}]]
-    lappend envelope_noises [difference_rms $envelope_clean [run_record envelope $calibration_pattern $level 1 0 $seeds $name]]
+    lappend envelope_qualities [record_quality [run_record envelope $calibration_pattern $level 1 0 $seeds $name] $calibration_pattern]
 }
-foreach level $curve_levels noise $envelope_noises {
-    puts stderr [format "$bench: envelope at %.2f uV rms, dout noise %.2f mV" [expr {1e6 * $level}] [expr {1e3 * $noise}]]
+foreach level $curve_levels quality $envelope_qualities {
+    puts stderr [format "$bench: envelope at %.2f uV rms, eye quality %.3f" [expr {1e6 * $level}] $quality]
 }
 report limiter_density_nv_rthz [expr {1e9 * $limiter_density}]
 report source_density_nv_rthz [expr {1e9 * $source_density}]
@@ -297,34 +275,32 @@ report source_density_nv_rthz [expr {1e9 * $source_density}]
 set noise_scales {}
 foreach level $calibration_levels {
     set label [format %.0f [expr {1e6 * $level}]]
-    set noisy [run_record passband $calibration_pattern $level 1 0 $seeds passband_noisy_$label]
-    set passband_noise [difference_rms $passband_clean $noisy]
-    set matched [sensitivity::level_for $curve_levels $envelope_noises $passband_noise]
+    set passband_quality [record_quality [run_record passband $calibration_pattern $level 1 0 $seeds passband_noisy_$label] $calibration_pattern]
+    set matched [sensitivity::level_for $curve_levels $envelope_qualities $passband_quality]
     set scale [expr {$level / $matched}]
     lappend noise_scales $scale
-    set calibrated [run_record envelope $calibration_pattern $level $scale 0 $seeds envelope_calibrated_$label]
-    report passband_dout_noise_${label}uv_mv [expr {1e3 * $passband_noise}]
+    set calibrated [record_quality [run_record envelope $calibration_pattern $level $scale 0 $seeds envelope_calibrated_$label] $calibration_pattern]
+    report passband_eye_quality_${label}uv $passband_quality
     report envelope_matched_${label}uv_uv [expr {1e6 * $matched}]
     report noise_scale_${label}uv $scale
-    report calibrated_dout_noise_${label}uv_mv [expr {1e3 * [difference_rms $envelope_clean $calibrated]}]
+    report calibrated_eye_quality_${label}uv $calibrated
 }
 
-# sampling delay and threshold
+# sampling delay
 # From a noiseless record through the IF filter at the starting level.
 lassign [sensitivity::pattern 64 $sensitivity::seed] eye_pattern
 lassign [run_record envelope $eye_pattern $start_level 0 1 $seeds envelope_eye] times values
 lassign [sensitivity::best_delay $times $values $first_centre $bit_period $eye_pattern $delays] delay opening
-lassign [sensitivity::levels [sensitivity::samples $times $values [expr {$first_centre + $delay}] $bit_period [llength $eye_pattern]] $eye_pattern] low high
-set threshold [expr {0.5 * ($low + $high)}]
 report sample_delay_us [expr {1e6 * $delay}]
 report eye_opening_mv [expr {1e3 * $opening}]
-report threshold_v $threshold
 
 # search
 # Each level runs the same bits and the same noise, in chunks of bits
 # with seeds of their own, and stops at the first error over the limit.
+# Each chunk is sliced at the mean of its samples, because the noise pulls
+# both bit levels towards the detector's level for noise alone.
 proc level_errors {level} {
-    global calibration_levels noise_scales first_centre delay bit_period threshold bench
+    global calibration_levels noise_scales first_centre delay bit_period bench
     set noise_scale [sensitivity::scale_at $calibration_levels $noise_scales $level]
     set state $sensitivity::seed
     set errors 0
@@ -336,6 +312,7 @@ proc level_errors {level} {
         set seeds [list $base [expr {$base + 1}] [expr {$base + 2}] [expr {$base + 3}]]
         lassign [run_record envelope $pattern $level $noise_scale 1 $seeds record] times values
         set samples [sensitivity::samples $times $values [expr {$first_centre + $delay}] $bit_period [llength $pattern]]
+        set threshold [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
         incr errors [sensitivity::errors $samples $pattern $threshold]
         incr bits [llength $pattern]
     }

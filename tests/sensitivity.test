@@ -71,6 +71,28 @@ test samples-missing {a missing record fails} -body {
     eye_record no_such_record.txt
 } -returnCodes error -match glob -result "*no readable file*"
 
+test windows-known {rows from 40 us after each start, with the bits starting between rows} -body {
+    lassign [eye_record sensitivity_eye.txt] times values
+    lassign [sensitivity::bit_windows $times $values $eye_pattern 2.5e-6 100e-6 40e-6] samples bits
+    list [llength $samples] [lrange $bits 0 12] [format %.3f [lindex $samples 0]] [format %.3f [lindex $samples 12]]
+} -result {96 {0 0 0 0 0 0 0 0 0 0 0 0 1} 0.235 0.330}
+
+test windows-lead {rows before a longer lead are left out} -body {
+    lassign [eye_record sensitivity_eye.txt] times values
+    lassign [sensitivity::bit_windows $times $values {0 1 1 0 1 0 0} 102.5e-6 100e-6 40e-6] samples bits
+    list [llength $samples] [lindex $bits 0] [lindex $bits 12] [lindex $bits 24]
+} -result {84 0 1 1}
+
+test windows-short {a record that ends inside the last bit fails} -body {
+    lassign [eye_record sensitivity_eye.txt] times values
+    sensitivity::bit_windows $times $values {0 1 1 0 1 0 0 1 1} 2.5e-6 100e-6 40e-6
+} -returnCodes error -match glob -result "*ends before bit 8*"
+
+test windows-quality {the triangles' windows give a known eye quality} -body {
+    lassign [eye_record sensitivity_eye.txt] times values
+    format %.3f [sensitivity::eye_q {*}[sensitivity::bit_windows $times $values $eye_pattern 2.5e-6 100e-6 40e-6]]
+} -result 3.634
+
 test errors-known {a 1 below and a 0 above the threshold are both counted} -body {
     list [sensitivity::errors {0.2 0.4 0.35 0.25} {0 1 1 0} 0.3] \
         [sensitivity::errors {0.2 0.28 0.35 0.31} {0 1 1 0} 0.3] \
