@@ -176,7 +176,8 @@ proc record_deck {form bits level noise filtered seeds name} {
     global envelope_step passband_step limiter_sample source_sample passband_sample
     global limiter_density source_density envelope_options passband_options
     set points [join [model::phase_points $bits [list [expr {-$sensitivity::deviation}] $sensitivity::deviation] $bit_period $lead_time] " "]
-    set stop [expr {$lead_time + [llength $bits] * $bit_period}]
+    # two rows past the last bit, since the interpolated rows stop short of the end
+    set stop [expr {$lead_time + [llength $bits] * $bit_period + 2 * $output_step}]
     set peak [expr {sqrt(2.0) * $level}]
     lassign $seeds seed1 seed2 seed3 seed4
     if {$form eq "passband"} {
