@@ -231,10 +231,10 @@ Note that signoff's own table and values.csv label every row of the models confi
      - met
    * - sensitivity (stretch), 1e-3 bit errors
      - at most 15 uV rms
-     - 45.0 uV rms
-     - 61.0 uV rms (ff)
+     - 30.0 uV rms
+     - 36.7 uV rms (ff)
      - envelope model
-     - sensitivity bench, 5e5319a
+     - sensitivity bench, 85bf8a6
      - not met
    * - buffer_following (own), dout against the filtered pdp at +-10 kHz
      - at most 5 mV
@@ -473,7 +473,7 @@ The items below are open in commit 7fefe39. None of them is waived.
    * - 4-FSK plot
      - Not made yet. The model bench prints the least level separation of its 4-FSK record (Model parameters) but writes no record for a plot.
    * - sensitivity (stretch)
-     - Not met. The complex-envelope model gives 45.0, 36.7 and 61.0 uV rms at tt, ss and ff against 15 uV, because the limiter's own noise over its whole bandwidth takes over the limiter at weak signals (Sensitivity).
+     - Not met. The complex-envelope model gives 30.0, 22.1 and 36.7 uV rms at tt, ss and ff against 15 uV, because the limiter's own noise over its whole bandwidth takes over the limiter at weak signals (Sensitivity).
    * - duty
      - Not met. 5 of 60 samples miss and 2 give no figure (see above). The pending list puts the misses down to the limiter's gain spread under mismatch (limiter level control below) and the missing figures to the whole-chain operating point at ss, which falls back to a transient one in some samples.
    * - lim_flow_mismatch (own)

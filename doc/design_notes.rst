@@ -192,4 +192,4 @@ Model
 -----
 
 Sensitivity set by the limiter's wideband noise
-   The specification asks for 15 uV rms at 1e-3 bit errors. The limiter's input noise (31.7 nV/rtHz at tt from the noise bench) spreads over its whole bandwidth, about 56 uV rms up to the 3.1 MHz upper corner, so at 15 uV the signal is some 11 dB below the noise at the limiter's input and the noise takes over its zero crossings. The passband model's dout noise at 15 uV was 67.8 mV against an eye half opening of 75 mV (hand run at tt with the sensitivity bench's 32-bit calibration pattern), and the sensitivity bench gives 45.0, 36.7 and 61.0 uV rms at tt, ss and ff (Sensitivity). Only less noise outside the IF band would move it, by a band-pass between the cells or a lower limiter bandwidth, and neither is in the architecture, so the figure stands on the pending list.
+   The specification asks for 15 uV rms at 1e-3 bit errors. The limiter's input noise (31.7 nV/rtHz at tt from the noise bench) spreads over its whole bandwidth, about 56 uV rms up to the 3.1 MHz upper corner, so at 15 uV the signal is some 11 dB below the noise at the limiter's input and the noise takes over its zero crossings. At 15 uV the passband model's mean bit levels stood 29 mV apart against 151 mV without noise (hand run at tt with the sensitivity bench's 32-bit calibration pattern), and the sensitivity bench gives 30.0, 22.1 and 36.7 uV rms at tt, ss and ff (Sensitivity). Only less noise outside the IF band would move it, by a band-pass between the cells or a lower limiter bandwidth, and neither is in the architecture, so the figure stands on the pending list.

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S3
      - The sensitivity model filters the limiter's own noise to the 15 kHz IF band, which makes the recorded sensitivity far too good.
      - high
-     - Fixed. Only the signal and the source noise pass the 15 kHz filter, and the limiter's noise is added after it. The envelope carries that noise within about 250 kHz of the carrier, so its scale is calibrated against noisy passband runs whose noise reaches past the cells' poles. The sensitivity then comes out at 36.7 to 61.0 uV rms against 15 uV (Sensitivity).
+     - Fixed. Only the signal and the source noise pass the 15 kHz filter, and the limiter's noise is added after it. The envelope carries that noise within about 250 kHz of the carrier, so its scale is calibrated against noisy passband runs whose noise reaches past the cells' poles. The sensitivity then comes out at 22.1 to 36.7 uV rms against 15 uV (Sensitivity).
      - sensitivity (stretch, not met)
    * - C1
      - The element's rhigh low-pass loads every cell output by about 1.3 uS at ff, which cost about 2 dB of limiter gain.

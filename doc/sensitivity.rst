@@ -57,48 +57,46 @@ A generator with samples every T seconds and rms s has a density of s squared ti
 Calibration
 -----------
 
-The envelope carries the limiter's noise only within about 250 kHz of the carrier, while the passband limiter sees it up to the cells' poles near 6.5 MHz. At weak signals the wideband noise takes over the limiter's zero crossings and the detector's switch, and the envelope's dout noise rises with its own noise bandwidth. In a hand run at 15 uV rms with the calibration pattern it was 35.6, 43.6, 52.8 and 60.5 mV for samples every 2, 1, 0.5 and 0.25 us, against 67.8 mV from the passband model.
+The envelope carries the limiter's noise only within about 250 kHz of the carrier, while the passband limiter sees it up to the cells' poles near 6.5 MHz. At weak signals the wideband noise takes over the limiter's zero crossings and the detector's switch, so the passband model's bit levels close in towards each other, while its random noise at dout stays moderate. At 15 uV rms the passband model's mean levels stood 29 mV apart against 151 mV without noise (hand run at tt with the calibration pattern). The envelope's own noise at dout rises with its noise bandwidth, and it closes its levels far less.
 
-The bench therefore scales the envelope's limiter noise against noisy passband runs. Both forms run the same 32-bit pattern at the pins, without the IF filter and the source noise, with and without the limiter noise. The dout noise is the rms difference of the two records after the first bit centre. The envelope runs ten levels from 5 to 113 uV rms, and the level at which its dout noise equals the passband's gives the scale (calibration level over that envelope level). The passband model runs at 30 and 60 uV rms, at a step of a hundredth of the carrier period and reltol 1e-3, and the search takes the scale at any level by interpolation in the logarithms of level and scale, held at the nearer end outside 30 to 60 uV.
+The bench therefore scales the envelope's limiter noise against noisy passband runs. Both forms run the same 32-bit pattern at the pins, without the IF filter and the source noise, with the limiter noise alone. The figure matched is the eye quality: the mean of the 1s less the mean of the 0s, over the sum of their standard deviations, taken over every output row from 150 us after each bit's start to its end (95 rows a bit). The envelope runs ten levels from 5 to 113 uV rms, and the level at which its eye quality equals the passband's gives the scale (calibration level over that envelope level). The passband model runs at 20 and 40 uV rms, at a step of a hundredth of the carrier period and reltol 1e-3, and the search takes the scale at any level by interpolation in the logarithms of level and scale, held at the nearer end outside 20 to 40 uV.
 
 ====================================  =======  =======  =======
 Calibration                           tt       ss       ff
 ====================================  =======  =======  =======
 limiter density (nV/rtHz)             31.72    28.64    34.78
 source density (nV/rtHz)              2.49     2.29     2.67
-passband dout noise at 30 uV (mV)     41.36    35.27    46.54
-noise scale at 30 uV                  2.296    2.212    2.513
-envelope dout noise, scaled (mV)      41.50    35.21    46.65
-passband dout noise at 60 uV (mV)     13.68    10.51    18.47
-noise scale at 60 uV                  1.844    1.724    2.148
-envelope dout noise, scaled (mV)      13.30    10.27    18.46
+passband eye quality at 20 uV         2.422    3.192    1.837
+noise scale at 20 uV                  1.239    1.236    1.248
+envelope eye quality, scaled          2.358    3.137    1.793
+passband eye quality at 40 uV         5.523    7.008    4.291
+noise scale at 40 uV                  1.277    1.300    1.282
+envelope eye quality, scaled          5.448    6.954    4.226
 ====================================  =======  =======  =======
 
-A scale taken from 32 bits scatters by about a tenth, and it moves the sensitivity by about as much. Hand runs of the same pattern and seeds gave 2.69 at 15 uV and 2.23 at 45 uV at tt, against 2.02 interpolated at 45 uV in the bench. The error count of a level near the limit scatters by about a third, which moves the figure by only a few percent, because the error rate falls about fourfold over the last step of the search.
+A first version matched the rms difference between the noisy and the noiseless dout. That figure counts the closing of the levels as noise: at 30 uV it read 41 mV for the passband model, which gave no error in 256 bits (hand run at tt, seeds 21 to 24), while the envelope scaled to the same figure gave 84 errors in 2,048 bits and a sensitivity of 45 uV at tt. The eye quality keeps the two apart.
 
 Record and search
 -----------------
 
-The bits come from the linear congruential generator of scripts/sensitivity.tcl with seed 20261, in ten chunks of 1,000 bits, each a run of its own with its own noise seeds and a lead of 272.5 us. Every level runs the same bits and the same noise. dout is sampled at each bit centre plus a delay and compared with a fixed threshold. The delay (0 to 200 us in 5 us steps) is the one at which a noiseless 64-bit record through the IF filter at 45 uV opens its eye widest, and the threshold is the midpoint of its two mean levels. A level passes with at most 10 errors in 10,000 bits, and fails at its 11th error, which ends its record.
+The bits come from the linear congruential generator of scripts/sensitivity.tcl with seed 20261, in ten chunks of 1,000 bits, each a run of its own with its own noise seeds and a lead of 272.5 us. Every level runs the same bits and the same noise. dout is sampled at each bit centre plus a delay, and each chunk is sliced at the mean of its samples, as in the fsk2 bench, because the noise pulls both levels towards the detector's output for noise alone. The delay (0 to 200 us in 5 us steps) is the one at which a noiseless 64-bit record through the IF filter at 30 uV opens its eye widest. A level passes with at most 10 errors in 10,000 bits, and fails at its 11th error, which ends its record.
 
-The search starts at 45 uV rms and steps by a factor of 1.5 until one level passes and one fails. It then takes the geometric mean of the two until they lie within a factor of 1.12, and sens_uv_rms is the lowest passing level.
+The search starts at 30 uV rms and steps by a factor of 1.5 until one level passes and one fails. It then takes the geometric mean of the two until they lie within a factor of 1.12, and sens_uv_rms is the lowest passing level.
 
 Results
 -------
 
-The figures come from `signoff sim -j 1 --samples 0 --out build/sens_CORNER signoff/fmfskifstrip.toml sensitivity --corner CORNER` at tt, ss and ff on the scripts of commit 5e5319a (the limiter extracted and the other blocks schematic in the block simulations), with ss and ff running at the same time.
+The figures come from `signoff sim -j 1 --samples 0 --out build/sens2_tt signoff/fmfskifstrip.toml sensitivity --corner tt` on commit 85bf8a6, and from the same command at ss and ff (out build/sens3_ss and build/sens3_ff), which ran at the same time. The limiter is extracted and the other blocks are schematic in the block simulations. An earlier ff run on commit fd7d1f5, whose records end 10 us sooner, gave every figure the same.
 
 ===============================  =======  =======  =======
 Figure                           tt       ss       ff
 ===============================  =======  =======  =======
 sample delay (us)                15       15       10
-noiseless eye opening (mV)       150.9    162.2    137.3
-threshold (V)                    0.2891   0.3171   0.2578
-highest failing level (uV rms)   40.66    33.20    55.11
-noise scale at that level        2.085    2.133    2.189
-sens_uv_rms (uV rms)             45.00    36.74    60.99
-noise scale at that level        2.020    2.057    2.148
-bench CPU time (s)               664      751      895
+noiseless eye opening (mV)       150.5    161.9    136.9
+highest failing level (uV rms)   27.11    20.00    33.20
+sens_uv_rms (uV rms)             30.00    22.13    36.74
+noise scale at sens_uv_rms       1.261    1.245    1.278
+bench CPU time (s)               649      987      953
 ===============================  =======  =======  =======
 
 Every level that the search ran is listed below, in the order run.
@@ -106,11 +104,11 @@ Every level that the search ran is listed below, in the order run.
 ======  ==========================================================================
 Corner  Level (uV rms): errors in bits
 ======  ==========================================================================
-tt      45.00: 9 in 10,000. 30.00: 42 in 1,000. 36.74: 18 in 2,000. 40.66: 11 in 3,000
-ss      45.00: 0 in 10,000. 30.00: 13 in 1,000. 36.74: 7 in 10,000. 33.20: 11 in 3,000
-ff      45.00: 16 in 1,000. 67.50: 0 in 10,000. 55.11: 13 in 10,000. 60.99: 1 in 10,000
+tt      30.00: 2 in 10,000. 20.00: 13 in 1,000. 24.49: 11 in 2,000. 27.11: 12 in 9,000
+ss      30.00: 0 in 10,000. 20.00: 11 in 4,000. 24.49: 4 in 10,000. 22.13: 9 in 10,000
+ff      30.00: 12 in 5,000. 45.00: 0 in 10,000. 36.74: 1 in 10,000. 33.20: 12 in 10,000
 ======  ==========================================================================
 
-The CPU time is the user and system time of the whole signoff sim, which includes the block simulations (about 25 s), the three passband calibration records (150 to 200 s of wall time) and 16 to 31 envelope records of 1,000 bits (about 25 s each). It stays well under the fsk2 record's 1,900 s, so sensitivity is a bench of the models configuration and runs at every corner.
+The CPU time is the user and system time of the whole signoff sim, which includes the block simulations (about 25 s), the two noisy passband records (150 to 180 s of wall time) and 22 to 35 envelope records of 1,000 bits (about 25 s each). It stays under the fsk2 record's 1,900 s, so sensitivity is a bench of the models configuration and runs at every corner.
 
-The sensitivity misses its 15 uV limit by a factor of 2.4 to 4.1. The limiter's noise over its whole bandwidth sets it (31.7 nV/rtHz over the 3.1 MHz upper corner is about 56 uV rms at tt), not the noise in the IF band, which is 0.3 uV rms from the source. A hand run of the passband model at 45 uV with the calibration pattern gave a dout noise of 24.3 mV at tt against the eye's half opening of 75 mV, in line with the search. The ff result lies just above the highest calibration level, so its scale is the one taken at 60 uV. The row is a stretch row and stays on the pending list with these figures.
+The sensitivity misses its 15 uV limit by a factor of 1.5 to 2.4. The limiter's noise over its whole bandwidth sets it (31.7 nV/rtHz over the 3.1 MHz upper corner is about 56 uV rms at tt), not the noise in the IF band, which is 0.3 uV rms from the source. The passband model's own eye quality at tt, 2.42 at 20 uV and 4.06 at 30 uV (the second from a hand run of 256 bits with no error), puts its 1e-3 point between the two, in line with the search. The scale is taken from 32 bits of each form and lies between 1.24 and 1.30 at both levels and every corner. Its scatter from one pattern to another was not measured. The row is a stretch row and stays on the pending list with these figures.

@@ -35,7 +35,7 @@ The figures below come from the `signoff run` of both configurations in `.ci/run
 | model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.24 % | 0.45 % (ss) | model | met in the same run |
 | model_step (own), model steps per carrier period | at least 100 | 100.0 | 100.0 | model | met in the same run |
 | lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 31.7 nV/rtHz | 34.8 nV/rtHz (ff) | extracted limiter | met |
-| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 45.0 uV | 61.0 uV (ff) | complex-envelope model, calibrated against the passband model | not met in the sensitivity bench run on commit 5e5319a (Sensitivity), stretch |
+| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 30.0 uV | 36.7 uV (ff) | complex-envelope model, calibrated against the passband model | not met in the sensitivity bench run on commit 85bf8a6 (Sensitivity), stretch |
 | lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 3.4 to 11.7 kHz except sample 1 at 110.7 kHz | 110.7 kHz (tt sample 1), ss samples 1 and 4 at 80.5 and 46.4 kHz | extracted limiter | open |
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
 | extractor_shift (own), strong carrier | at most 30 mV | 9.9 mV | 22.7 mV (ss) | extracted limiter | met |
