@@ -109,6 +109,8 @@ Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures 
 Electrical characteristics
 --------------------------
 
+The gain cells were revised after this table was measured (level control, DC load and precharge, with the limiter redrawn). The revised strip's figures come from a signoff run on commit 5b6c203 and stand in the README's results table, and this section and its plots still give the previous cell's figures until they are measured again in CI. On the revised cell the limiter gives 71.44, 76.40 and 66.44 dB, 2.91, 2.54 and 3.35 MHz and 4.84, 3.61 and 11.74 kHz at tt, ss and ff (extracted), the supply current is 101.05 uA at tt, and duty over 20 mismatch samples reads 47.76 to 50.49 % in every sample that gives a figure, with five ss samples falling back to a transient operating point.
+
 Every figure in this section except the model rows comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model come from the model bench run at tt, ss and ff with signoff sim on commit c0e26c4, which has the same circuit and layout (Model parameters).
 
 In that commit every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:

@@ -52,6 +52,8 @@ Gain under mismatch
 
    A third attempt, after the sizes and the level loop above, kept pair B as the only cancelling path and added two things to each cell (private branch of the gain cell, signoff sim of limiter_ac, extractor, supply and duty on the schematic). A level control compares each output with the stored mean of the cell's own input through two small pairs (w=0.5u against w=1u, l=0.5u, which lifts the output about 17 mV above the input at ff) and sets the output sources, now two units, through a PMOS diode, while the bleeds drop to three units. A small pair with its gates on the stored input mean (w=1u l=2u, about 0.4 uA) loads the previous cell's outputs at DC and about halves that cell's DC gain for its own offset. The replica's bias lines took a 1 Mohm and 4 pF low-pass and its capacitor grew to 10 pF. Over the 20 samples of limiter_ac the worst gain rose to 64.47, 68.52 and 60.22 dB at tt, ss and ff, with the lower corner within 19.5 kHz, and the nominal rows read 70.30, 74.66 and 65.12 dB, 3.62, 3.19 and 4.16 MHz. It was not taken in, because one ss sample of limiter_ac still fell back to a transient operating point and 12 of the 20 duty samples at ss did (4 before), the upper corner at ff fell 4 %, the supply rose to 94.65 uA at tt, and the loop would need its own loop-gain bench and the limiter redrawn. With the mismatch of chosen devices switched off, pair B's 4 um2 dominates the remaining spread, and pair B cannot grow at ff, where twice its area at l=0.25u costs about 27 mV of gate-source voltage against a few mV of extractor margin. The whole-chain operating point at ss, whose extractor nodes carry only a few nA at -20 C, is the next problem for either addition.
 
+   A fourth attempt is the present cell. It keeps the level control on the output sources and the DC load of the third attempt, with four changes. Every fraction of a bias unit is made of whole units in series (see fractions made by a longer channel). Each level loop compares its outputs, read at the front node of the next cell's extractor, with the cell's own stored input mean, so it also holds the level while the cell limits (see output level under a limited carrier). The DC loads sit in the limiter between the cells, so the first cell carries none, and the third cell's DC load and level loop read its outputs through an extractor of the limiter's own, where a stand-in with its gates on vcm had left that cell's offset at its full DC gain. The stored levels are 10 pF and are precharged at power-up. Over 20 samples a corner of limiter_ac the gain is 69.22 to 72.94, 73.84 to 78.05 and 64.90 to 67.61 dB at tt, ss and ff, the upper corner at least 2.87, 2.51 and 3.28 MHz and the lower corner at most 5.57, 4.48 and 12.13 kHz, and the common-mode gain of every cell lies between -0.37 and 0.43 (signoff run of the models configuration on commit 5b6c203, extracted limiter). One ss sample finds its operating point only by the transient fallback (see whole-chain operating point at ss). Each cell's output offset is 8.3 to 12.5 mV (one sigma) over those samples, and pair A's 3 dB range is 51.0, 42.1 and 59.0 mV at tt, ss and ff (cell_sweep, same run), so the range is at least 3.4 times the offset. The cell's DC gain for its input offset is 0.13 to 0.14. The level loop has a phase margin of 115 to 119 degrees and the DC load loop 104 to 108 degrees (loop_gain, same run). The schematic gives 64.18 dB at ff, 70 C and 1.14 V and the extracted limiter 64.13 dB (signoff sim of limiter_ac in the crossings configuration, the same circuit). A later private variant with xmg2 at w=0.6u and a level-sense ratio of 3 read 64.30 dB there on the schematic but left pair B 8.5 mV of margin under the strong carrier at ff, and was not drawn.
+
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.
 
@@ -108,7 +110,7 @@ Whole-chain operating point
    The operating point of the whole chain failed dynamic gmin, true gmin and source stepping at tt and fell back to ngspice's transient operating point, which leaves every extractor node near 0 V. Beyond about 0.1 V the balanced pair saturates at a few nA, so the extractor node has almost no DC conductance (a diagnostic 100 Mohm in parallel converged). Four clamp PMOS in each element now hold its nodes within one threshold of each other and stay off at the 50 mV left after the low-pass. The 192-finger vpr replica was a second stiff node and is now 8 fingers at 1/24 of a unit. The driver's slicer and inverters sit at their trip point when the input is balanced, so the slicer has 0.1 uA of hysteresis (about 3 mV at sgl). A full-strength hysteresis converged at ss but latched the slicer. With these and the equalised pairs, tt and ff converge. At ss the limiter with the driver still failed while the cells had the cross pair. With the cascoded cell the limiter alone converges at every corner, and with the driver as load Newton still stalls at ss on the slicer at its trip point. The limiter_ac and noise benches therefore put 20 mV in series with one driver input (it carries no signal and the driver's extractor removes it) and start the extractor nodes at 0.7 V, near the output level at every corner. A start from vdd - 0.56 V fell back to a transient operating point in 2 of 20 ss mismatch samples, and the start from 0.7 V still falls back in 1 of 20 (sample 14). Setting the slicer's nodes to the state that the 20 mV selects made it worse (3 of 20), so the convergence at ss with mismatch stays open. ngspice's optran with a 3 ms transient produced NaN and is not used.
 
 Nodesets on nodes that the netlist lacks
-   ngspice ignores a .nodeset on a node that the netlist lacks when its value is a number, so the benches name the extractor nodes in both the schematic form (xlim.x1.extp) and the flat extracted form (xlim.x1_extp). A value written as an expression ({vdd-0.62}) on such a node stopped every bench with a nodeset syntax error instead (signoff sim of limiter_ac, extractor, duty and noise with the present limiter, tt, ss and ff), so the level-loop nodes start at 0.6 V, near their level at every corner.
+   ngspice ignores a .nodeset on a node that the netlist lacks when its value is a number, so the benches name the extractor nodes in both the schematic form (xlim.x1.extp) and the flat extracted form (xlim.x1_extp). A value written as an expression ({vdd-0.62}) on such a node stopped every bench with a nodeset syntax error instead (signoff sim of limiter_ac, extractor, duty and noise with the present limiter, tt, ss and ff), so the level-loop nodes start at a plain 0.45 V, near their level at every corner.
 
 Fractions made by a longer channel
    The first level-controlled cell made its quarter and half currents from the bias unit (2u/1u on vbn) with a longer channel. In this kit a longer channel has a lower threshold, so a 2u/2u device carries 0.79, 0.88 and 0.75 of a unit at tt, ss and ff and a 2u/4u device far more than a quarter. The bleeds then carried about 6.5 uA against pair B's 4 uA, the cascodes were left 1 to 3.5 uA, and the first cell's outputs sat at 1.04, 1.08 and 1.00 V (signoff sim of limiter_ac on the schematic). Fractions are now whole units in series: two give 0.42 to 0.43 and three 0.26 to 0.28 of a unit at tt, ss and ff, and two of the element's 0.5u/4u sinks in series give 0.43 to 0.44 of one where a 0.5u/9.6u sink gave 0.52 to 0.71 (private deck frac.sh on the bias block's lines). The bleeds are nine fingers of their own diode, which two units in series feed, and the output sources three fingers of the level diode.
@@ -151,6 +153,8 @@ Whole-chain operating point at ss
    The stage now slices at the mean of outp - outn instead of at zero, and the input cell clips unevenly once the limiter output carries an offset (the mean sat 0.18 V off the crossing in tt sample 18). Over the 20 mismatch samples every sample at every corner now gives a figure, but duty spreads to 42.8 to 55.1 % at tt (5 outside), 41.7 to 55.6 % at ss (8 outside) and 44.6 to 52.4 % at ff (1 outside), against 47.0 to 53.9 % at tt before. Coupling in front of pair A instead, with pair A's DC level and pair B's gates on one stored mean of limp and limn, kept the old threshold (45.4 to 52.0 % at tt) but failed in 5 or 6 of the 20 ss samples, whether the gates were biased through pseudo-resistors or 4 Mohm rhigh, and a 1 Mohm rhigh loaded limp enough to drop the drawn limiter to 59.8 dB at ff.
 
    A differential clamp across outp and outn, two diode-connected NMOS of the gain cells' clamp size, now makes the input cell clip evenly. Over the same 20 samples duty reads 43.6 to 54.9 % at tt (1 outside), 43.1 to 59.9 % at ss (3 outside, and sample 8 falls back to a transient operating point and gives no figure) and 44.8 to 57.4 % at ff (2 outside) (signoff sim of duty with 20 samples at each corner, private runs). Samples 15 and 16 miss at every corner, and they are the samples in which the limiter's gain collapses (see gain under mismatch).
+
+   With the level-controlled cell the gain no longer collapses in any sample, and duty reads 47.76 to 50.49 % in every sample at tt and ff and in 15 of 20 at ss. The other five ss samples (10, 11, 13, 15 and 16) fall back to a transient operating point and give no figure, and one limiter_ac sample at ss does the same (signoff run of the models configuration on commit 5b6c203, extracted limiter). The level nodes sit at 0.44 to 0.46 V at ss, and a start at 0.6 V had made 6 of 20 duty samples fall back on the schematic, so the chain's benches start them at 0.45 V, the extractor front nodes at 0.7 V and the start node at 1.1 V. A private copy of ss sample 10 with the operating point alone still fails Newton, both gmin steppings and source stepping from those starting values, and more Newton iterations (itl1=1000) did not help. The cause is not traced.
 
 Power-up at ss
    From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU). At tt the extracted limiter also settles later than the schematic one. Its duty cycle reaches 50 % at 50 us, as on the schematic, but then drifts down to 37 % near 170 us and returns within 45 to 55 % at 223 us, while the schematic limiter stays within the band from 43 us to the end of the same 1,050 us record (CI run of commit 7fefe39, and signoff sim --schematic of powerup at tt). The drift comes from the drawn limiter's wiring, probably its unequal couplings into the extractor nodes while the stored levels charge, and its cause was not traced further. powerup_settle is met at every corner (223.3, 476.0 and 69.4 us at tt, ss and ff).

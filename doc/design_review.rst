@@ -263,3 +263,103 @@ The third change replaces the slicer's hysteresis with a coupled single-ended st
      - medium
      - Open. The proposed fix, a 2:1 stage pair that puts the trip 23 mV off zero, was tried on duty at ss with 20 samples: sample 8 then gave a figure, but sample 1 moved to 65.9 % and sample 17 to 59.6 %, because in the samples where the limiter's gain collapses the stage sees a small swing and the fixed offset skews it. The nominal slicer rests at 0.09 to 0.15 V at zero input (private op runs), and the fix waits for the limiter's gain spread to be mended.
      - duty with 20 samples at each corner, the operating point of every bench
+
+Review of the offset range
+--------------------------
+
+The fourth change gives each gain cell an offset range: a level control on its output sources, a DC load on each cell's summing nodes driven from the next cell's stored input mean, pair B at pair A's current and inversion level, 10 pF stored levels and a precharge at power-up. The plan's revision for offset range was read first by one reviewer who had the requirements, the plan, the cell netlists, the design notes and the corner records (W1 to W5). The first netlist of the changed cell was then read by one reviewer who had only the requirements, the plan, the changed netlists and the hand-sizing note, by hand calculation and with single-device decks of the kit, before the changed cell was simulated (X1 to X12). The states below are those of the cell as taken in (commit 5b6c203), judged on a signoff run of the models configuration on that commit, outside CI, with the extracted limiter, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, and its state
+     - Test or run
+   * - W1
+     - Pair B's drains on the outputs would add its drain conductance (about 2.2 uS at 4.5 uA even at l=8u) to each output and cost 2.6 to 5.4 dB a cell, leaving 45 to 53 dB at ff, 70 C, 1.14 V.
+     - high
+     - Kept out. Pair B stays on the summing nodes behind the cascode, and the DC loads of the next cell stand there too.
+     - limiter_ac at the crossing ff, 70 C, 1.14 V (crossings configuration)
+   * - W2
+     - Range bought with current at a fixed gm moves pair A into moderate inversion, raises its offset and its gate capacitance on the previous output, and takes the extracted upper corner at ss to about 2.1 to 2.4 MHz.
+     - high
+     - Pair A is kept at 20u/0.5u and 4 uA a side. The extracted upper corner at ss is 2.54 MHz, and at least 2.51 MHz over the 20 samples, against 2.5 MHz (design notes, upper corner of the redrawn limiter).
+     - limiter_ac with the layout key at ss
+   * - W3
+     - On sizes alone the range is 1.4 to 2.9 times the output offset, against the three times that the plan asks for.
+     - high
+     - The DC load on each cell's summing nodes lowers the cell's DC gain for its own offset by 1 + T0 (T0 of 9.6 to 12.8 dB, loop_gain bench). cell_sweep's offset gain is at most 0.13 at ss. The range against the one-sigma output offset is not yet written down as a figure (offset budget not built).
+     - cell_sweep, loop_gain, lim_gain_mismatch over 20 samples
+   * - W4
+     - A cell's common-mode gain of -1.0 to -1.4 passes a level error from cell to cell and crushes the third cell's cascode.
+     - high
+     - Each cell's output sources are set by a level loop that compares the next cell's front nodes with the cell's own stored input mean. The common-mode gain over 20 schematic samples is -0.32 to 0.44.
+     - limiter_ac (cellN_cm_gain, vds_c_min_v)
+   * - W5
+     - A pair B deeper in weak inversion than pair A saturates first and leaves about 14 mV times gm at the output at an 80 mV input offset.
+     - medium
+     - Pair B runs at pair A's current with pair A's W/L (14u/0.35u against 20u/0.5u), and its tail carries pair A's 8 uA.
+     - cell_sweep (offset_gain under 1 at every corner)
+   * - X1
+     - Fractional currents made from the bias unit with a longer channel are wrong in this kit, because a longer channel has a lower threshold. A 2u/4u device carries 0.44 to 0.64 uA in place of 0.25 uA, the bleeds 6.1 to 7.2 uA in place of 4 uA, and the outputs sit within 60 mV of vdd at tt, so the limiter has no gain.
+     - high
+     - Fixed. Every fraction is whole units in series (two give 0.42 to 0.43, three 0.26 to 0.28 of a unit), and the bleeds have a line of their own from two series units (design notes, fractions made by a longer channel).
+     - limiter_ac levels and limiter_ua at every corner
+   * - X2
+     - The last cell's DC load had its gates on vcm, so cell 3's own offset reached the driver's input cell at the full DC gain, about 52 to 84 mV (one sigma), against that cell's range of 43 to 58 mV.
+     - high
+     - Fixed. The limiter has a fourth pair of extractors on its outputs (xpr4p, xpr4n, 10 pF each), which drives the DC load on cell 3's summing nodes. Over 20 samples at each corner every duty sample that gives a figure lies within 47.7 to 50.6 %.
+     - limiter_ac (cell3_offset_mv), duty with 20 samples
+   * - X3
+     - The 64 dB on the schematic at ff, 70 C, 1.14 V is not reached (about 61.6 dB by hand), because the lift of the level loop is small and the cascode leaves saturation at rest.
+     - high
+     - Met. The crossing reads 64.18 dB on the schematic and 64.13 dB extracted (signoff sim of limiter_ac in the crossings configuration at ff_low).
+     - limiter_ac at ff_low
+   * - X4
+     - With the level loop referred to the cell's own input mean, the common-mode gain lands within -0.5 to 0.5 only by the loop gain cancelling the tails' -1.0 to -1.4, and leaves that window with the fractions of X1.
+     - medium
+     - Met as measured. The loop senses the next cell's front nodes against the cell's own stored input mean, and the common-mode gain over 20 schematic samples at each corner is -0.32 to 0.44. A fixed replica reference was not tried.
+     - limiter_ac (cellN_cm_gain)
+   * - X5
+     - Under the 100 mV carrier the cascode and pair A lose their room on each heavy half cycle, and pair B's margin, already 2 to 4.6 mV at ff, falls below zero.
+     - high
+     - Open as a case, met as a row. The extractor bench reads pair B's least margin under the strong carrier at 37.8, 54.4 and 16.7 mV and the stored-level shift at 15.9, 28.6 and 4.8 mV at tt, ss and ff. Pair A in triode on the heavy half cycle was not measured.
+     - extractor at every corner
+   * - X6
+     - The level loop's sense pairs see the limited swing, beyond their linear range, so the loop loses its gain under a strong carrier.
+     - medium
+     - Fixed. Each loop reads the front node of the next cell's extractor (2 Mohm and 1 pF, 80 kHz), where about 50 mV of the limited carrier is left (design notes, output level under a limited carrier).
+     - extractor (shift_mv at ss)
+   * - X7
+     - From 0 V the 10 pF stored levels take 0.9 to 1.7 ms to charge and the outputs rise to vdd cell by cell, so power-up misses 1 ms.
+     - high
+     - Fixed. A PMOS switch from each cell input to its stored level conducts until the start node passes about 0.3 V, some 60 us after the ramp. powerup reads 82.5, 155.1 and 49.1 us at tt, ss and ff.
+     - powerup at every corner
+   * - X8
+     - The element's second sink gives 0.57 to 0.71 of the replica's current, not 0.42, so the lower corner is about 17.5 kHz at ff over the samples.
+     - medium
+     - Met. The lower corner over 20 samples is at most 12.13 kHz in the 59 samples that give a figure (extracted limiter). ss sample 12 falls back to a transient operating point and gives none.
+     - limiter_ac flow_khz over 20 samples
+   * - X9
+     - The 2 Mohm and 1 pF front filter of each extractor loads the previous output and takes the extracted upper corner at ss to about 2.4 MHz.
+     - medium
+     - Counted. The extracted upper corner at ss is 2.54 MHz, and at least 2.51 MHz over the samples, against 2.5 MHz. The 10 Mohm and 0.2 pF filter proposed was not tried, because its end capacitance would grow about five times (design notes, end capacitance of the pseudo-resistor low-pass).
+     - limiter_ac with the layout key at ss
+   * - X10
+     - The range is 3.35 times the output offset at ss by hand and not shown at -20 C and 70 C at tt, with T0 computed from too low a cascode conductance.
+     - low
+     - Met as measured. cell_sweep gives the range at each corner (51.0, 42.1 and 59.0 mV at tt, ss and ff), and each cell's output offset over the 20 limiter_ac samples is 8.3 to 12.5 mV (one sigma, extracted), so the ratio is at least 3.4. The row cell_range holds the range to 38 mV, three times the largest offset. The contributor-by-contributor budget is not written.
+     - cell_sweep, offset budget (not built)
+   * - X11
+     - One cell takes about 21.2 uA, and the DC-load tail of cell 1 and the last cell's stand-in waste 3.7 uA, so the limiter takes about 65.5 uA against 64 uA.
+     - low
+     - Fixed in part. Cell 1 carries no DC load and the stand-in is gone, and the limiter draws 62.6 uA at tt. The chain draws 101.05 uA against the project's goal of 100 uA (on the pending list) and the 120 uA row. The bias block's fractions were not reworked.
+     - supply at tt
+   * - X12
+     - Neither loop of the cell has a loop-gain bench.
+     - low
+     - Fixed. loop_gain breaks the second cell's level loop and its DC load loop with 1e9 H and 1 F and reads phase margins of 114.8, 114.8 and 118.9 degrees for the level loop and 106.3, 103.9 and 108.3 degrees for the DC load loop at tt, ss and ff (rows level_loop_margin and dc_load_loop_margin).
+     - loop_gain at every corner
