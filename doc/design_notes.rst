@@ -52,7 +52,7 @@ Gain under mismatch
 
    A third attempt, after the sizes and the level loop above, kept pair B as the only cancelling path and added two things to each cell (private branch of the gain cell, signoff sim of limiter_ac, extractor, supply and duty on the schematic). A level control compares each output with the stored mean of the cell's own input through two small pairs (w=0.5u against w=1u, l=0.5u, which lifts the output about 17 mV above the input at ff) and sets the output sources, now two units, through a PMOS diode, while the bleeds drop to three units. A small pair with its gates on the stored input mean (w=1u l=2u, about 0.4 uA) loads the previous cell's outputs at DC and about halves that cell's DC gain for its own offset. The replica's bias lines took a 1 Mohm and 4 pF low-pass and its capacitor grew to 10 pF. Over the 20 samples of limiter_ac the worst gain rose to 64.47, 68.52 and 60.22 dB at tt, ss and ff, with the lower corner within 19.5 kHz, and the nominal rows read 70.30, 74.66 and 65.12 dB, 3.62, 3.19 and 4.16 MHz. It was not taken in, because one ss sample of limiter_ac still fell back to a transient operating point and 12 of the 20 duty samples at ss did (4 before), the upper corner at ff fell 4 %, the supply rose to 94.65 uA at tt, and the loop would need its own loop-gain bench and the limiter redrawn. With the mismatch of chosen devices switched off, pair B's 4 um2 dominates the remaining spread, and pair B cannot grow at ff, where twice its area at l=0.25u costs about 27 mV of gate-source voltage against a few mV of extractor margin. The whole-chain operating point at ss, whose extractor nodes carry only a few nA at -20 C, is the next problem for either addition.
 
-   A fourth attempt is the present cell. It keeps the level control on the output sources and the DC load of the third attempt, with four changes. Every fraction of a bias unit is made of whole units in series (see fractions made by a longer channel). Each level loop compares its outputs, read at the front node of the next cell's extractor, with the cell's own stored input mean, so it also holds the level while the cell limits (see output level under a limited carrier). The DC loads sit in the limiter between the cells, so the first cell carries none, and the third cell's DC load and level loop read its outputs through an extractor of the limiter's own, where a stand-in with its gates on vcm had left that cell's offset at its full DC gain. The stored levels are 10 pF and are precharged at power-up. Over 20 samples a corner of limiter_ac the gain is 69.22 to 72.94, 73.84 to 78.05 and 64.90 to 67.61 dB at tt, ss and ff, the upper corner at least 2.87, 2.51 and 3.28 MHz and the lower corner at most 5.57, 4.48 and 12.13 kHz, and the common-mode gain of every cell lies between -0.37 and 0.43 (signoff run of the models configuration on commit 5b6c203, extracted limiter). One ss sample finds its operating point only by the transient fallback (see whole-chain operating point at ss). Each cell's output offset is 8.3 to 12.5 mV (one sigma) over those samples, and pair A's 3 dB range is 51.0, 42.1 and 59.0 mV at tt, ss and ff (cell_sweep, same run), so the range is at least 3.4 times the offset. The cell's DC gain for its input offset is 0.13 to 0.14. The level loop has a phase margin of 115 to 119 degrees and the DC load loop 104 to 108 degrees (loop_gain, same run). The schematic gives 64.18 dB at ff, 70 C and 1.14 V and the extracted limiter 64.13 dB (signoff sim of limiter_ac in the crossings configuration, the same circuit). A later private variant with xmg2 at w=0.6u and a level-sense ratio of 3 read 64.30 dB there on the schematic but left pair B 8.5 mV of margin under the strong carrier at ff, and was not drawn.
+   A fourth attempt is the present cell. It keeps the level control on the output sources and the DC load of the third attempt, with four changes. Every fraction of a bias unit is made of whole units in series (see fractions made by a longer channel). Each level loop compares its outputs, read at the front node of the next cell's extractor, with the cell's own stored input mean, so it also holds the level while the cell limits (see output level under a limited carrier). The DC loads sit in the limiter between the cells, so the first cell carries none, and the third cell's DC load and level loop read its outputs through an extractor of the limiter's own, where a stand-in with its gates on vcm had left that cell's offset at its full DC gain. The stored levels are 10 pF and are precharged at power-up. Over 20 samples a corner of limiter_ac the gain is 69.22 to 72.94, 73.84 to 78.05 and 64.90 to 67.61 dB at tt, ss and ff, the upper corner at least 2.87, 2.51 and 3.28 MHz and the lower corner at most 5.57, 4.48 and 12.13 kHz, and the common-mode gain of every cell lies between -0.37 and 0.43 (signoff run of the models configuration on commit 5b6c203, extracted limiter). One ss sample finds its operating point only by the transient fallback (see whole-chain operating point at ss). Each cell's output offset is 8.3 to 12.5 mV (one sigma) over those samples, and pair A's 3 dB range is 51.0, 42.1 and 59.0 mV at tt, ss and ff (cell_sweep, same run). Reruns of limiter_ac on commit d277d78 gave a largest cell offset of 12.71 mV extracted and 13.16 mV on the schematic, so the range is at least 3.2 times the offset (Offset budget). The cell's DC gain for its input offset is 0.13 to 0.14. The level loop has a phase margin of 115 to 119 degrees and the DC load loop 104 to 108 degrees (loop_gain, same run). The schematic gives 64.18 dB at ff, 70 C and 1.14 V and the extracted limiter 64.13 dB (signoff sim of limiter_ac in the crossings configuration, the same circuit). A later private variant with xmg2 at w=0.6u and a level-sense ratio of 3 read 64.30 dB there on the schematic but left pair B 8.5 mV of margin under the strong carrier at ff, and was not drawn.
 
 Carrier on the shared bias lines
    In the ac analysis of limiter_ac on the extracted limiter, vcm moved by about 320 V, vbp by 185 V and vbn by 42 V for each volt of differential input, and the gain was 52 dB at tt against 71 dB on the schematic (private deck with the extracted netlist, tt). The schematic shows the same swings, 2,900 V on vcm, but its symmetry keeps them out of the differential path, while the layout's unequal couplings and the mismatch samples turn them into differential signal. The driver's slicer and inverters hang their gates on vbn and vbp, so the driver now takes both lines through a 1 Mohm rhigh and 4 pF low-pass of its own (about 40 kHz). With that filter, and with the 20 mV source that limiter_ac had put in series with one driver input removed (an ideal source between blocks, which the driver's own extractor cancelled anyway), the extracted limiter reads 67.4, 72.0 and 60.8 dB at tt, ss and ff in limiter_drawn (sign-off run of the drawn limiter). Its upper corner on the extracted netlist is 2.64, 2.38 and 3.21 MHz at tt, ss and ff (limiter_ac in a private run with the layout key), against 3.65, 3.21 and 4.36 MHz on the schematic, because the drawn wiring adds about 3.3 pF in all. The layout must be drawn tighter before the limiter meets its upper corner extracted. The spread under mismatch is still far outside the limit (see above), because the level control of each cell is missing.

@@ -43,7 +43,7 @@ The figures below come from a `signoff run` of both configurations on commit 5b6
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 37.8 mV | 16.7 mV (ff) | extracted limiter | met |
 | powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 82.5 us | 155.1 us (ss) | extracted limiter, other blocks schematic | met |
 | cell_offset_gain (own), one cell's DC gain for its input offset | at most 1 | 0.136 | 0.136 (tt) | schematic cell | met |
-| cell_range (own), pair A's 3 dB range | at least 38 mV | 51.0 mV | 42.1 mV (ss) | schematic cell | met |
+| cell_range (own), pair A's 3 dB range | at least 40 mV | 51.0 mV | 42.1 mV (ss) | schematic cell | met |
 | level_loop_margin (own), level loop phase margin | at least 60 deg | 114.8 deg | 114.8 deg (ss) | schematic limiter | met |
 | dc_load_loop_margin (own), DC load loop phase margin | at least 60 deg | 106.3 deg | 103.9 deg (ss) | schematic limiter | met |
 
