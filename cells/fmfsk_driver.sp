@@ -63,8 +63,12 @@ xra1 outp centre vss rhigh w=0.5u l=1352u  ; 4 Mohm, sets centre midway between 
 xra2 outn centre vss rhigh w=0.5u l=1352u  ; matches xra1
 
 * differential to single ended
-xmd1 mir coupledn taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA per side, gate coupled from outn
-xmd2 sgl coupledp taild vss sg13_lv_nmos w=2u l=1u  ; matches xmd1
+* xmd1 is three times as wide as xmd2, about 30 mV of built-in offset, so that a
+* balanced DC input always leaves slice low. With equal devices the resting
+* state followed the stage's mismatch, and the homotopies of the whole chain's
+* operating point failed where the slicer changed state.
+xmd1 mir coupledn taild vss sg13_lv_nmos w=6u l=1u ng=3  ; three 2 um fingers, gate coupled from outn
+xmd2 sgl coupledp taild vss sg13_lv_nmos w=2u l=1u  ; 1 uA at balance
 xtd taild vbnf vss vss sg13_lv_nmos w=4u l=1u ng=2  ; 2 uA, two bias units
 xpm1 mir mir vdd vdd sg13_lv_pmos w=4u l=2u  ; mirror at the bias unit
 xpm2 sgl mir vdd vdd sg13_lv_pmos w=4u l=2u  ; matches xpm1

@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
+measure::require_direct_op [file join $env(SIGNOFF_DIR) run.log]
+
 set table [measure::read_table [file join $env(SIGNOFF_DIR) duty_lop]]
 set times [measure::column $table time]
 set lop [measure::column $table v(xtop.lop)]

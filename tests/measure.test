@@ -305,19 +305,42 @@ test post-duty {the duty post prints the duty of a 30 % record} -setup {
     set folder [makeDirectory post_duty]
     lassign [waveform {fmod($t, 2.2e-6) < 0.66e-6 ? 1.2 : 0.0} 40e-6 5e-9] times values
     write_table [file join $folder duty_lop] {time v(xtop.lop)} [list $times $values]
+    makeFile "Note: Starting dynamic gmin stepping\nInitial Transient Solution\n" run.log $folder
 } -body {
     run_post post_duty.tcl $folder
 } -cleanup {
     removeDirectory post_duty
 } -match regexp -result {duty_pct = (29\.[5-9]|30\.[0-4])\d*}
 
+test post-duty-fallback {the duty post fails on a run whose operating point fell back} -setup {
+    set folder [makeDirectory post_duty_fallback]
+    lassign [waveform {fmod($t, 2.2e-6) < 1.1e-6 ? 1.2 : 0.0} 40e-6 5e-9] times values
+    write_table [file join $folder duty_lop] {time v(xtop.lop)} [list $times $values]
+    makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" run.log $folder
+} -body {
+    run_post post_duty.tcl $folder
+} -cleanup {
+    removeDirectory post_duty_fallback
+} -returnCodes error -match glob -result "*fell back to a transient one*"
+
 test post-duty-missing {the duty post fails without its record} -setup {
     set folder [makeDirectory post_duty_empty]
+    makeFile "Initial Transient Solution\n" run.log $folder
 } -body {
     run_post post_duty.tcl $folder
 } -cleanup {
     removeDirectory post_duty_empty
 } -returnCodes error -match glob -result "*no readable file*"
+
+test post-duty-no-log {the duty post fails without the simulator log} -setup {
+    set folder [makeDirectory post_duty_no_log]
+    lassign [waveform {fmod($t, 2.2e-6) < 1.1e-6 ? 1.2 : 0.0} 40e-6 5e-9] times values
+    write_table [file join $folder duty_lop] {time v(xtop.lop)} [list $times $values]
+} -body {
+    run_post post_duty.tcl $folder
+} -cleanup {
+    removeDirectory post_duty_no_log
+} -returnCodes error -match glob -result "*no readable simulator log*"
 
 proc discriminator_records {folder offsets slope} {
     foreach offset $offsets {

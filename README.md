@@ -87,7 +87,7 @@ Block currents at tt with a 1 mV carrier (supply bench): limiter 62.6 uA, driver
 | layout/ | the Magic script that draws the limiter, and the GDS fix for its resistor layers |
 | signoff/ | the sign-off configurations (models, and the drawn limiter), the locked limits, the pending list, and the crossings configuration used outside CI |
 | tests/ | tests of the measurement scripts, the plot data and the finger folding, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, design review table, design notes, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
+| doc/ | the datasheet, design review table, design notes, offset budget, bench CPU times, the corner records, plots, and the records of attempts on rows out of reach |
 
 ## Not built yet
 
@@ -96,7 +96,6 @@ Every item below except the last two also stands on signoff/pending, with its re
 | item | reason |
 |---|---|
 | planted fault uncrossed_cancel_pair | not built yet. It is to be caught by spec:duty, which fails without it. straight_cross_in_layout is caught by LVS and small_quad_cap by spec:fsk4_sep |
-| offset budget of the gain cell | each contributor's hand estimate beside the simulated output offset is not written. The simulated offsets and the range that cell_range holds are in the results above |
 | whole-chain operating point at ss with mismatch | five of 20 duty samples and one limiter_ac sample at ss find their operating point only by the transient fallback, so duty, lim_gain_mismatch and lim_flow_mismatch stay open (design notes, whole-chain operating point at ss) |
 | logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
 | own script measuring LU.b and the wide-metal spacing | signoff runs the kit's DRC deck, which measures both rules, on the drawn limiter, and the layout script draws both rules by construction |
