@@ -156,6 +156,10 @@ Whole-chain operating point at ss
 
    With the level-controlled cell the gain no longer collapses in any sample, and duty reads 47.76 to 50.49 % in every sample at tt and ff and in 15 of 20 at ss. The other five ss samples (10, 11, 13, 15 and 16) fall back to a transient operating point and give no figure, and one limiter_ac sample at ss does the same (signoff run of the models configuration on commit 5b6c203, extracted limiter). The level nodes sit at 0.44 to 0.46 V at ss, and a start at 0.6 V had made 6 of 20 duty samples fall back on the schematic, so the chain's benches start them at 0.45 V, the extractor front nodes at 0.7 V and the start node at 1.1 V. A private copy of ss sample 10 with the operating point alone still fails Newton, both gmin steppings and source stepping from those starting values, and more Newton iterations (itl1=1000) did not help. The cause is not traced.
 
+   The cause lay in the driver's slicer. At DC the single-ended stage is balanced, so where its output rests against the slicer's trip level follows the stage's own mismatch. In ss samples 13 and 15 slice rested high (1.04 V, with sgl 0.11 V below mir), the opposite of the state that the benches start from, and every homotopy had to carry the slicer, the inverters and the detector's top gates through a change of state with a gain of several thousand. The same samples converged without the detector, and a 20 mV source in series with one of the stage's gate bias resistors made samples 10, 13 and 15 converge (private op-only copies of the sign-off decks of ss samples 10, 11, 13, 15 and 16). xmd1 is now three times as wide as xmd2, about 30 mV of built-in offset at the stage's input, so the slicer rests low at DC in every sample. With twice the width, samples 11 and 16 still fell back (signoff sim of duty at ss). With three times, every one of the 60 duty samples finds its operating point directly and reads 49.95 to 51.30 % at tt, 50.06 to 50.97 % at ss and 50.14 to 52.21 % at ff (signoff run of the models configuration on commit 4e3723c, outside CI). The offset moves the duty cycle up by about one point, because the stage slices its AC-coupled input about 30 mV off the mean.
+
+   One limiter_ac sample at ss (sample 12) still fell back in that run. Its deck converged by Newton once the start node was held at vdd by an ideal source, or with xst two, four or twenty times stronger (private op-only copies). xst charges the start node with about 50 nA, so gmin stepping holds start low, and the precharge switches closed, until gmin is below about 100 nS. The switches then open while the extractor nodes are still held by gmin, and the extractor nodes must move at the same step. xst is now w=0.5u l=3u, about 100 nA, and every one of the 60 limiter_ac samples converges directly (signoff sim of limiter_ac with 20 samples at tt, ss and ff on the drawn limiter with the change, before its commit).
+
 Power-up at ss
    From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU). At tt the extracted limiter also settles later than the schematic one. Its duty cycle reaches 50 % at 50 us, as on the schematic, but then drifts down to 37 % near 170 us and returns within 45 to 55 % at 223 us, while the schematic limiter stays within the band from 43 us to the end of the same 1,050 us record (CI run of commit 7fefe39, and signoff sim --schematic of powerup at tt). The drift comes from the drawn limiter's wiring, probably its unequal couplings into the extractor nodes while the stored levels charge, and its cause was not traced further. powerup_settle is met at every corner (223.3, 476.0 and 69.4 us at tt, ss and ff).
 
