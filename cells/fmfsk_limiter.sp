@@ -38,12 +38,10 @@ xpc4p e4p start outp vdd sg13_lv_pmos w=0.5u l=0.5u  ; precharge, as in the cell
 xpc4n e4n start outn vdd sg13_lv_pmos w=0.5u l=0.5u  ; matches xpc4p
 
 * start-up
-* start rises from 0 V at about 10 mV/us once vbp is up, and the precharge
-* switches open as it passes about 0.3 V, some 30 us after the supply ramp. At
-* dc it sits at vdd. With half the current, gmin stepping held start low until
-* the switches opened at the same step as the extractor nodes moved, and one ss
-* sample found no direct operating point.
-xst start vbp vdd vdd sg13_lv_pmos w=0.5u l=3u  ; about 100 nA, 1/10 of a unit
+* start rises from 0 V at about 5 mV/us once vbp is up, and the precharge
+* switches open as it passes about 0.3 V, some 60 us after the supply ramp. At
+* dc it sits at vdd.
+xst start vbp vdd vdd sg13_lv_pmos w=0.5u l=6u  ; about 50 nA, 1/20 of a unit
 xcst1 start vss cap_cmim w=57.7u l=57.7u  ; 10 pF in two halves
 xcst2 start vss cap_cmim w=57.7u l=57.7u
 

@@ -70,7 +70,7 @@ array set size {
     xce4n2 {w 57.7 l 57.7}
     xpc4p {w 0.5 l 0.5}
     xpc4n {w 0.5 l 0.5}
-    xst   {w 0.5 l 3}
+    xst   {w 0.5 l 6}
     xcst1 {w 57.7 l 57.7}
     xcst2 {w 57.7 l 57.7}
 }
