@@ -63,7 +63,7 @@ xra1 outp centre vss rhigh w=0.5u l=1352u  ; 4 Mohm, sets centre midway between 
 xra2 outn centre vss rhigh w=0.5u l=1352u  ; matches xra1
 
 * differential to single ended
-* xmd1 is three times as wide as xmd2, about 30 mV of built-in offset, so that a
+* xmd1 is three times as wide as xmd2, 41 to 57 mV of built-in offset, so that a
 * balanced DC input always leaves slice low. With equal devices the resting
 * state followed the stage's mismatch, and the homotopies of the whole chain's
 * operating point failed where the slicer changed state.

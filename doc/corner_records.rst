@@ -38,6 +38,22 @@ fs                 71.26     3.13      4.36
 
 The extracted limiter meets lim_gain, lim_fhigh and lim_flow at every crossing. Its gain at ff_low is 61.33 dB, 0.09 dB below the schematic's, so the crossing keeps 1.33 dB to the specification's 60 dB and stays below the project's 64 dB.
 
+On the revised gain cell and the redrawn limiter the same crossings were run again with limiter_ac and buffer_loop (signoff sim of the crossings configuration, no mismatch, on commit 5961c15). That commit's circuit differs from the signed-off one only in the length of the start source xst, which sets no operating point, because the start node rests at vdd at DC. duty was not run there, since its row has mismatch samples only and signoff sim with no samples leaves it out.
+
+=================  ========  ========  ========  =========
+Corner             lim_gain  fhigh     flow      buffer_pm
+                   (dB)      (MHz)     (kHz)     (deg)
+=================  ========  ========  ========  =========
+ss_hot             68.86     2.70      3.43      94.17
+ff_low             64.13     3.37      10.64     93.93
+tt_wcs             73.49     2.63      4.52      93.71
+tt_bcs             68.94     3.25      5.08      93.71
+sf                 71.17     2.90      6.74
+fs                 71.81     2.90      3.35
+=================  ========  ========  ========  =========
+
+The revised limiter meets lim_gain, lim_fhigh and lim_flow at every crossing, and ff_low now gives 64.13 dB, at the project's 64 dB.
+
 Extractor settling
 ------------------
 
@@ -52,3 +68,5 @@ ff      0.65                 2.6         821
 ======  ===================  ==========  ============
 
 The stored levels have settled within 1.1 mV of their inputs at every corner, well inside the 30 mV of extractor_shift. The 120 us extractor bench in CI reads 8.9, 21.7 and 1.5 mV at tt, ss and ff, more than the settled shift at every corner.
+
+On the revised gain cell and the redrawn limiter the same bench was run again (signoff sim of extractor_long at tt, ss and ff on commit 5961c15, whose circuit differs from the signed-off one only in the start source's length, which is idle once the start node has reached vdd). The largest settled shift is 3.84, 4.05 and 1.60 mV and the drift between the two windows 6.6, 125.4 and 3.8 uV at tt, ss and ff, so the stored levels settle within 4.1 mV of their inputs at every corner, inside the 30 mV of extractor_shift. The ss drift is larger because the extractors there are slowest. The CPU times were not recorded, since five other runs shared the machine.

@@ -109,11 +109,9 @@ Offsets are untrimmed. The duty, lim_flow_mismatch and limiter mismatch figures 
 Electrical characteristics
 --------------------------
 
-The gain cells were revised after this table was measured (level control, DC load and precharge, with the limiter redrawn). The revised strip's figures come from a signoff run on commit 5b6c203 and stand in the README's results table, and this section and its plots still give the previous cell's figures until they are measured again in CI. On the revised cell the limiter gives 71.44, 76.40 and 66.44 dB, 2.91, 2.54 and 3.35 MHz and 4.84, 3.61 and 11.74 kHz at tt, ss and ff (extracted), the supply current is 101.05 uA at tt, and duty over 20 mismatch samples reads 47.76 to 50.49 % in every sample that gives a figure, with five ss samples falling back to a transient operating point.
+Every figure in this section comes from one run, the signoff run of both configurations on commit a7282a7 (made outside CI on 8 cores with ngspice 45 and the kit's models), unless a row names another. The Run column names the configuration: models is signoff/fmfskifstrip.toml and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The models configuration gave SIGNOFF FAIL in that run only because lim_gain_mismatch, lim_flow_mismatch and the fault uncrossed_cancel_pair were not yet on its pending list, where they now stand. The model rows come from the model bench of the same run (Model parameters).
 
-Every figure in this section except the model rows comes from one run, the clean-clone CI run of commit 7fefe39 (.ci/run, which calls `signoff run` on both configurations in signoff/, with ngspice 45 and the kit's models). The Run column names the configuration: models is signoff/fmfskifstrip.toml, which gave SIGNOFF OPEN with every failing item on the pending list, and drawn limiter is signoff/fmfsk_limiter.toml, which gave SIGNOFF PASS. The rows of the model come from the model bench run at tt, ss and ff with signoff sim on commit c0e26c4, which has the same circuit and layout (Model parameters).
-
-In that commit every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:
+In that run every bench that contains the limiter simulates its extracted netlist (the drawn layout with extracted capacitance and no wire resistance, its parallel fingers folded into one device each). The bias, driver, detector and filter are schematics with estimated wire loads. The Source column names what a row measures:
 
 - extracted: the limiter alone, from its extracted netlist.
 - mixed: the extracted limiter together with schematic blocks (the whole strip, or the limiter and driver in the extractor bench).
@@ -135,143 +133,150 @@ Note that signoff's own table and values.csv label every row of the models confi
      - State
    * - lim_gain, limiter gain at 455 kHz
      - at least 60 dB
-     - 70.94 dB
-     - 63.96 dB (ff)
+     - 71.42 dB
+     - 66.44 dB (ff)
      - extracted
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - lim_gain_drawn, the same on the drawn limiter's own bench (limiter_drawn)
      - at least 60 dB
-     - 70.94 dB
-     - 63.96 dB (ff)
+     - 71.42 dB
+     - 66.44 dB (ff)
      - extracted
-     - CI 7fefe39, drawn limiter
+     - a7282a7, drawn limiter
      - met
    * - lim_fhigh, upper -3 dB corner
      - at least 2.5 MHz
-     - 3.131 MHz
-     - 2.740 MHz (ss)
+     - 2.902 MHz
+     - 2.532 MHz (ss)
      - extracted
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - lim_flow, lower -3 dB corner
      - at most 20 kHz
-     - 5.099 kHz
-     - 10.04 kHz (ff)
+     - 4.836 kHz
+     - 11.71 kHz (ff)
      - extracted
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
+   * - lim_gain_mismatch (own), gain over 20 samples a corner
+     - at least 60 dB
+     - 69.22 to 72.93 dB
+     - 64.90 dB (ff)
+     - extracted
+     - a7282a7, models
+     - not met: 59 of 60 samples. ss sample 12 finds its operating point only by the transient fallback and gives no figure
    * - lim_flow_mismatch (own), lower corner over 20 samples a corner
      - at most 20 kHz
-     - 3.351 to 110.7 kHz
-     - 110.7 kHz (tt sample 1)
+     - 3.97 to 5.68 kHz
+     - 12.38 kHz (ff)
      - extracted
-     - CI 7fefe39, models
-     - not met: 57 of 60 samples. tt sample 1 and ss samples 1 and 4 (80.52 and 46.37 kHz) miss
+     - a7282a7, models
+     - not met: 59 of 60 samples, ss sample 12 as above
    * - duty, 100 uV peak with 20 mV static offset, 20 samples a corner
      - 45 to 55 %
-     - 46.77 to 57.34 %
-     - 71.04 % (ss sample 10)
+     - 49.95 to 51.30 %
+     - 52.21 % (ff sample 15)
      - mixed
-     - CI 7fefe39, models
-     - not met: 53 of 60 samples. tt sample 16 and ss samples 10, 13, 16 and 20 miss, ss samples 5 and 14 give no figure
+     - a7282a7, models
+     - met
    * - demod_kd, demodulation constant
      - at least 10 mV/kHz
-     - 14.72 mV/kHz
+     - 14.73 mV/kHz
      - 13.43 mV/kHz (ff)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - demod_linearity, residual from the best-fit line over +-6 kHz
      - at most 5 % of span
-     - 1.384 %
-     - 1.506 % (ss)
+     - 1.393 %
+     - 1.514 % (ss)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - supply_current, 1.2 V, 27 C
      - at most 120 uA (goal 100 uA)
-     - 88.36 uA
+     - 101.1 uA
      - tt only
      - mixed
-     - CI 7fefe39, models
-     - met
+     - a7282a7, models
+     - met, 1.1 uA over the goal
    * - fsk2_tt, 2-FSK record at 3.2 kb/s, +-10 kHz, 100 uV peak
      - 0 bit errors
-     - 0 of 12 bits
+     - 0 of 10 bits, eye 128.2 mV
      - tt only
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - buffer_pm, buffer phase margin with the rated load
      - at least 60 deg
      - 93.71 deg
      - 93.46 deg (ss)
      - schematic
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - fsk4_sep, adjacent 4-FSK level separation
      - at least 25 mV
-     - 43.99 mV
-     - 38.80 mV (ff)
+     - 43.77 mV
+     - 38.93 mV (ff)
      - model
-     - model bench, c0e26c4
+     - a7282a7, models
      - met
    * - model_kd_error, model against transistors
      - at most 10 %
-     - 5.79 %
-     - 5.80 % (ss)
+     - 5.773 %
+     - 5.781 % (ss)
      - model against mixed
-     - model bench, c0e26c4
+     - a7282a7, models
      - met
    * - lim_noise (stretch), input noise at 455 kHz
      - at most 40 nV/rtHz
-     - 31.72 nV/rtHz
-     - 34.78 nV/rtHz (ff)
+     - 30.01 nV/rtHz
+     - 32.19 nV/rtHz (ff)
      - extracted
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - sensitivity (stretch), 1e-3 bit errors
      - at most 15 uV rms
-     - 30.0 uV rms
-     - 36.7 uV rms (ff)
+     - 27.11 uV rms
+     - 33.20 uV rms (ff)
      - envelope model
-     - sensitivity bench, 85bf8a6
+     - a7282a7, models
      - not met
    * - buffer_following (own), dout against the filtered pdp at +-10 kHz
      - at most 5 mV
      - 24.72 mV
      - 24.72 mV (tt)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - not met, out of reach with the five-transistor OTA
    * - extractor_shift (own), stored level against its input mean, 100 mV carrier
      - at most 30 mV
-     - 9.885 mV
-     - 22.66 mV (ss)
+     - 15.95 mV
+     - 28.58 mV (ss)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - extractor_margin (own), pair B Vds minus Vdsat under 100 mV
      - at least 0 mV
-     - 39.27 mV
-     - 4.943 mV (ff)
+     - 37.75 mV
+     - 16.72 mV (ff)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
    * - powerup_settle (own), duty within 45 to 55 % after a 10 us ramp
      - at most 1000 us
-     - 223.3 us
-     - 476.0 us (ss)
+     - 86.93 us
+     - 177.0 us (ss)
      - mixed
-     - CI 7fefe39, models
+     - a7282a7, models
      - met
 
 Rows marked (own) are the project's and go beyond the specification. The specification asks for lim_noise on the schematic, and in this run it was taken on the extracted limiter. Because the extraction holds no wire resistance, that figure contains no wiring noise.
 
-The duty figures at ss that are missing come from two samples whose operating point fell back to ngspice's transient operating point. Their extractors start uncharged, and lop toggles too few times within the 40 us record for the measurement.
+Every duty sample finds its operating point directly. One limiter_ac sample at ss still falls back to ngspice's transient operating point (design notes, whole-chain operating point at ss).
 
-Further figures of the same run, without a limit of their own:
+Further figures without a limit of their own, from the clean-clone CI run of commit 7fefe39 on the previous gain cell (not run again on the revised cell):
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +353,7 @@ The centre level moves with the detector's rppd loads and its 10 uA current, fro
 
 .. figure:: plots/discriminator.png
 
-   dout against the carrier offset, mixed. The tt curve comes from the discriminator bench run by `make plots` on commit 8f4800e, whose printed figures equal those of the CI run, and the ss and ff curves from the CI run of commit 7fefe39.
+   dout against the carrier offset, mixed, at tt, ss and ff, from the discriminator bench of the signoff run on commit a7282a7 (outside CI), drawn by the plot commands of `make plots` from that run's folder.
 
 4-FSK record
 ------------
@@ -357,7 +362,7 @@ The model bench runs the Verilog-A model of the whole strip, with the tanks and 
 
 .. figure:: plots/fsk4_levels_tt.png
 
-   dout at the 64 symbol centres of the 4-FSK record, model, tt, from the model bench run by `make plots` on commit c6a6bbe with the levels file and this plot added. Its fsk4_sep_mv (43.989 mV) equals that of the model bench run of commit c0e26c4.
+   dout at the 64 symbol centres of the 4-FSK record, model, tt, from the model bench of the signoff run on commit a7282a7 (fsk4_sep_mv 43.77 mV), drawn by the plot commands of `make plots` from that run's folder.
 
 Limiter response
 ----------------
@@ -390,7 +395,7 @@ The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with th
 
 .. figure:: plots/limiter_ac_tt.png
 
-   Gain and phase of limp - limn over inp - inn at tt, extracted limiter, from the limiter_ac bench run by `make plots` on commit 8f4800e. Its printed figures equal those of the CI run.
+   Gain and phase of limp - limn over inp - inn at tt, extracted limiter, from the limiter_ac bench of the signoff run on commit a7282a7, drawn by the plot commands of `make plots` from that run's folder.
 
 The limiter's gain depends strongly on mismatch, because no cell has a level control and each cell's own offset reaches the next cell with a DC gain of about 20. The specification holds lim_gain and lim_fhigh at the nominal corners only. The 20 mismatch samples that the CI run made for lim_flow_mismatch give the spread below, which a receiver design must allow for. The upper corner also falls below 2.5 MHz in one sample at tt (2.468 MHz) and three at ss (2.152 to 2.430 MHz).
 
@@ -452,7 +457,7 @@ The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV 
 
 .. figure:: plots/powerup_tt.png
 
-   Duty cycle of lop in each carrier period after the start of the supply ramp, mixed, tt, from the powerup bench run by `make plots` on commit 8f4800e. Its settling time equals that of the CI run.
+   Duty cycle of lop in each carrier period after the start of the supply ramp, mixed, tt, from the powerup bench of the signoff run on commit a7282a7 (settled at 86.9 us), drawn by the plot commands of `make plots` from that run's folder.
 
 Layout
 ------
@@ -461,7 +466,7 @@ Only fmfsk_limiter is drawn. It measures 600.3 um by 523.3 um, 314,231 um2, and 
 
 .. figure:: plots/fmfsk_limiter_layout.png
 
-   The drawn limiter (build/fmfsk_limiter.gds of commit 0b2e096), drawn by scripts/plot_layout.py as in `make plots`. The three gain cells stand side by side, with the extractor capacitors above the transistor rows of each cell, and the block at the right holds the extractor of the limiter's outputs and the start-up capacitor.
+   The drawn limiter (build/fmfsk_limiter.gds of commit a7282a7), drawn by scripts/plot_layout.py as in `make plots`. The three gain cells stand side by side, with the extractor capacitors above them.
 
 Whole-chain waveforms
 ---------------------
@@ -473,7 +478,7 @@ Whole-chain waveforms
 Not built and not met
 ---------------------
 
-The items below are open in commit 7fefe39. None of them is waived.
+The items below are open in commit a7282a7. None of them is waived.
 
 .. list-table::
    :header-rows: 1
@@ -482,19 +487,17 @@ The items below are open in commit 7fefe39. None of them is waived.
    * - Item
      - State and reason
    * - sensitivity (stretch)
-     - Not met. The complex-envelope model gives 30.0, 22.1 and 36.7 uV rms at tt, ss and ff against 15 uV, because the limiter's own noise over its whole bandwidth takes over the limiter at weak signals (Sensitivity).
-   * - duty
-     - Not met. 5 of 60 samples miss and 2 give no figure (see above). The pending list puts the misses down to the limiter's gain spread under mismatch (limiter level control below) and the missing figures to the whole-chain operating point at ss, which falls back to a transient one in some samples.
-   * - lim_flow_mismatch (own)
-     - Not met. 3 of 60 samples read 46.37 to 110.7 kHz, while their gain (68.9 to 74.9 dB) and upper corner (2.43 to 3.10 MHz) are normal. Their cause on the extracted limiter has not been traced.
-   * - limiter level control
-     - Not built. The gain cells have no level control, which causes the gain spread above. Three attempts are recorded in the design notes (gain under mismatch) and were not taken in.
+     - Not met. The complex-envelope model gives 27.1, 20.0 and 33.2 uV rms at tt, ss and ff against 15 uV, because the limiter's own noise over its whole bandwidth takes over at weak signals (Sensitivity).
+   * - lim_gain_mismatch and lim_flow_mismatch (own)
+     - Not met in one sample. ss sample 12 of limiter_ac finds its whole-chain operating point only by the transient fallback and gives no figure. Every other sample meets both rows (design notes, whole-chain operating point at ss).
    * - buffer_following (own)
      - Not met and out of reach. The five-transistor OTA that the specification names has a loop gain near 20 into the rated 1 Mohm, so dout sits 24 to 25 mV below the filtered detector output. Three attempts are recorded, and every dout figure above already contains this offset.
-   * - limiter gain at the ff crossing
-     - At ff, 70 C and 1.14 V the extracted limiter gives 61.33 dB (signoff sim of limiter_ac on commit 5f37aa9, whose layout is that of 7fefe39). This is inside the specification's 60 dB but below the 64 dB that the project holds the limiter to at every corner (corner records, crossings).
+   * - supply goal
+     - The chain draws 101.1 uA at tt, within the 120 uA row and 1.1 uA over the project's goal of 100 uA. The bias block's fractions were not reworked.
    * - planted fault uncrossed_cancel_pair
-     - Not built yet, because it is to be caught by spec:duty, which fails without it. straight_cross_in_layout is caught by LVS, and small_quad_cap (both Cq at a tenth of their area) is to be caught by fsk4_sep (Model parameters).
+     - Built and not caught. With pair B of the driver's input cell wired straight, two ff samples read above 55 %, but one ss sample of the patched copy falls back to a transient operating point, so signoff sees an error of spec:duty rather than a failure. straight_cross_in_layout is caught by LVS, and small_quad_cap by fsk4_sep (Model parameters).
+   * - duty cycle below 100 uV
+     - Not measured. The driver stage's built-in offset skews the duty cycle more at weaker carriers (design review, D2).
    * - layout of the bias, driver, detector and filter
      - Not drawn. Only the limiter is drawn, so the other blocks are judged on their schematics with estimated wire loads.
    * - own script measuring LU.b and the wide-metal spacing
@@ -505,4 +508,4 @@ The items below are open in commit 7fefe39. None of them is waived.
 Outside the sign-off corners
 ----------------------------
 
-The corner records hold two sets of runs made outside CI, each once with signoff sim and without mismatch. They are not part of the CI run above. At the crossings of process, temperature, supply and passives, every block worked and every row run there was met on the schematic (commit 7ae20ac). limiter_ac run again on the extracted limiter (commit 5f37aa9) met lim_gain, lim_fhigh and lim_flow at every crossing, with its lowest gain, 61.33 dB, at ff, 70 C and 1.14 V. A 2 ms run under a 100 mV peak carrier (extractor_long, schematic, commit 7ae20ac) settled every stored level within 1.1 mV of its input at tt, ss and ff.
+The corner records hold runs made outside CI, each once with signoff sim and without mismatch. They are not part of the sign-off run above. At the crossings of process, temperature, supply and passives every block worked and every row run there was met on the schematic (commit 7ae20ac, previous cell). On the revised cell and the redrawn limiter, limiter_ac and buffer_loop meet lim_gain, lim_fhigh, lim_flow and buffer_pm at every crossing and at sf and fs, with 64.13 dB at ff, 70 C and 1.14 V (commit 5961c15, whose circuit differs only in the start source's length). Under a 100 mV peak carrier for 2 ms the stored levels settle within 4.1 mV of their inputs at tt, ss and ff (extractor_long, same commit).

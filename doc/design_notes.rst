@@ -80,7 +80,7 @@ Duty cycle offset from the first inverter
    A plain inverter after the single-ended stage trips about 0.15 V below the stage's balanced level (0.755 V) and skewed the edges by 26 ns, 52 % duty at small signal. A slicer made of a copy of the mirror PMOS against one NMOS unit trips at the mirror level. Duty is now 49.2 to 49.4 % at tt, ss and ff with the detector as load.
 
 Offset of the driver's input cell
-   The driver's stage takes the input cell's outputs through 2 pF and slices at their mean, so the input cell's own offset reaches the duty cycle only through the uneven clipping that it causes, and its cancelling pair B mainly narrows the spread. With pair B's drains wired straight (the planted fault uncrossed_cancel_pair), duty over 20 samples a corner spreads to 47.31 to 53.65 % at tt and 46.12 to 56.17 % at ff, with two ff samples above 55 %, and one ss sample falls back to a transient operating point (signoff sim of duty on a patched copy of commit 4e3723c). The same samples read 49.95 to 51.30 % at tt and 50.14 to 52.21 % at ff on the clean circuit. The input cell therefore keeps its crossed pair B and was not given the gain cells' level control and DC load, because the duty row is met with more than 2.7 points of room at every corner.
+   The driver's stage takes the input cell's outputs through 2 pF and slices at their mean, so the input cell's own offset reaches the duty cycle only through the uneven clipping that it causes, and its cancelling pair B mainly narrows the spread. With pair B's drains wired straight (the planted fault uncrossed_cancel_pair), duty over 20 samples a corner spreads to 47.31 to 53.65 % at tt and 46.12 to 56.17 % at ff, with two ff samples above 55 %, and one ss sample falls back to a transient operating point (signoff sim of duty on a patched copy of commit 4e3723c). The same samples read 49.95 to 51.30 % at tt and 50.14 to 52.21 % at ff on the clean circuit. signoff does not count the fault as caught, because the sample without a figure makes spec:duty an error rather than a failure (signoff run on commit a7282a7, outside CI). The input cell therefore keeps its crossed pair B and was not given the gain cells' level control and DC load, because the duty row is met with more than 2.7 points of room at every corner.
 
 Slow fall of the detector gates
    An NMOS pull-down with its source at vsw has only 0.45 V of gate drive and a large body effect, so gp took 300 ns to fall and the detector current averaged 7 to 9 uA while both top devices were off. A PMOS pull-down whose gate swings to vss now brings gp to vsw in a few ns.
@@ -159,7 +159,7 @@ Whole-chain operating point at ss
 
    With the level-controlled cell the gain no longer collapses in any sample, and duty reads 47.76 to 50.49 % in every sample at tt and ff and in 15 of 20 at ss. The other five ss samples (10, 11, 13, 15 and 16) fall back to a transient operating point and give no figure, and one limiter_ac sample at ss does the same (signoff run of the models configuration on commit 5b6c203, extracted limiter). The level nodes sit at 0.44 to 0.46 V at ss, and a start at 0.6 V had made 6 of 20 duty samples fall back on the schematic, so the chain's benches start them at 0.45 V, the extractor front nodes at 0.7 V and the start node at 1.1 V. A private copy of ss sample 10 with the operating point alone still fails Newton, both gmin steppings and source stepping from those starting values, and more Newton iterations (itl1=1000) did not help. The cause is not traced.
 
-   The cause lay in the driver's slicer. At DC the single-ended stage is balanced, so where its output rests against the slicer's trip level follows the stage's own mismatch. In ss samples 13 and 15 slice rested high (1.04 V, with sgl 0.11 V below mir), the opposite of the state that the benches start from, and every homotopy had to carry the slicer, the inverters and the detector's top gates through a change of state with a gain of several thousand. The same samples converged without the detector, and a 20 mV source in series with one of the stage's gate bias resistors made samples 10, 13 and 15 converge (private op-only copies of the sign-off decks of ss samples 10, 11, 13, 15 and 16). xmd1 is now three times as wide as xmd2, about 30 mV of built-in offset at the stage's input, so the slicer rests low at DC in every sample. With twice the width, samples 11 and 16 still fell back (signoff sim of duty at ss). With three times, every one of the 60 duty samples finds its operating point directly and reads 49.95 to 51.30 % at tt, 50.06 to 50.97 % at ss and 50.14 to 52.21 % at ff (signoff run of the models configuration on commit 4e3723c, outside CI). The offset moves the duty cycle up by about one point, because the stage slices its AC-coupled input about 30 mV off the mean.
+   The cause lay in the driver's slicer. At DC the single-ended stage is balanced, so where its output rests against the slicer's trip level follows the stage's own mismatch. In ss samples 13 and 15 slice rested high (1.04 V, with sgl 0.11 V below mir), the opposite of the state that the benches start from, and every homotopy had to carry the slicer, the inverters and the detector's top gates through a change of state with a gain of several thousand. The same samples converged without the detector, and a 20 mV source in series with one of the stage's gate bias resistors made samples 10, 13 and 15 converge (private op-only copies of the sign-off decks of ss samples 10, 11, 13, 15 and 16). xmd1 is now three times as wide as xmd2, which gives the stage 49.2, 41.2 and 56.7 mV of built-in offset at tt, ss and ff (the design review's DC sweep), so the slicer rests low at DC in every sample. With twice the width, samples 11 and 16 still fell back (signoff sim of duty at ss). With three times, every one of the 60 duty samples finds its operating point directly and reads 49.95 to 51.30 % at tt, 50.06 to 50.97 % at ss and 50.14 to 52.21 % at ff (signoff run of the models configuration on commit a7282a7, outside CI). The offset moves the duty cycle up by about one point, because the stage slices its AC-coupled input off the mean, and more at weaker carriers (design review, D1 and D2).
 
    One limiter_ac sample at ss (sample 12) still falls back. Its deck converged by Newton once the start node was held at vdd by an ideal source, or with xst two, four or twenty times stronger (private op-only copies). xst charges the start node with about 50 nA, so gmin stepping holds start low, and with it the precharge switches closed, until gmin is below about 100 nS, and the switches then open while the extractor nodes are still held by gmin. With xst at w=0.5u l=3u (about 100 nA) every one of the 60 limiter_ac samples converged directly (signoff sim of limiter_ac with 20 samples at tt, ss and ff on the redrawn limiter), and power-up at ss settled at 267.1 us. But in the whole sign-off run of that circuit (commit 5961c15, outside CI, stopped after the duty, discriminator, fsk2 and limiter_ac benches) duty ss sample 18, which had converged before, fell back, and its deck converged again with xst at l=6u or with the ideal source. The outcome of each sample hangs on the start node's strength in no regular way, so xst stays at l=6u. A start node that gmin cannot pull towards the precharge state would end this: a node coupled to vdd by its capacitor and discharged by a small sink, which rests at vss at DC, with an inverter driving the switch gates. That changes the drawn limiter and was not built.
 

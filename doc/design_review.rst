@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R5
      - The planted fault uncrossed_cancel_pair in the drawn gain cell would not reach the extracted netlist.
      - high
-     - Accepted. The fault is to go into the driver's input cell, which stays schematic. The driver's pair B drains are written on two lines so the patch swaps them. Not built yet and on the pending list.
-     - signoff faults (pending)
+     - Accepted. The fault is in the driver's input cell, which stays schematic, and its patch swaps the drains of pair B. With it, duty reads 46.12 to 56.17 % at ff over 20 samples, two samples above 55 % (signoff sim on a patched copy of commit 4e3723c).
+     - signoff faults (uncrossed_cancel_pair, not caught, because one ss sample of the patched copy falls back to a transient operating point, on the pending list)
    * - R6
      - Small pair A devices give each cell an output offset of about 56 mV, which compresses the next pair A's gain at two sigma.
      - medium
@@ -352,7 +352,7 @@ The fourth change gives each gain cell an offset range: a level control on its o
      - The range is 3.35 times the output offset at ss by hand and not shown at -20 C and 70 C at tt, with T0 computed from too low a cascode conductance.
      - low
      - Met as measured. cell_sweep gives the range at each corner (51.0, 42.1 and 59.0 mV at tt, ss and ff), and each cell's output offset over the 20 limiter_ac samples is 8.3 to 12.5 mV (one sigma, extracted), and 12.71 mV extracted and 13.16 mV on the schematic in reruns on commit d277d78, so the ratio is at least 3.2. The row cell_range holds the range to 40 mV, three times the largest offset. The contributor-by-contributor budget is in the Offset budget, whose root-sum-square total of 11.1, 11.6 and 10.9 mV at tt, ss and ff lies within 1 % of the pooled extracted offsets.
-     - cell_sweep, offset budget (not built)
+     - cell_sweep, Offset budget
    * - X11
      - One cell takes about 21.2 uA, and the DC-load tail of cell 1 and the last cell's stand-in waste 3.7 uA, so the limiter takes about 65.5 uA against 64 uA.
      - low
@@ -363,3 +363,29 @@ The fourth change gives each gain cell an offset range: a level control on its o
      - low
      - Fixed. loop_gain breaks the second cell's level loop and its DC load loop with 1e9 H and 1 F and reads phase margins of 114.8, 114.8 and 118.9 degrees for the level loop and 106.3, 103.9 and 108.3 degrees for the DC load loop at tt, ss and ff (rows level_loop_margin and dc_load_loop_margin).
      - loop_gain at every corner
+
+Review of the driver's built-in offset
+--------------------------------------
+
+The driver's single-ended stage was given a built-in offset (xmd1 three times as wide as xmd2) so that its slicer rests in one state at DC. One reviewer with only the specification and the driver's netlist read it after it had been simulated, by hand calculation and with private decks of the stage and the input cell fed from an assumed source. The stage's offset from the reviewer's DC sweep is 49.2, 41.2 and 56.7 mV at tt, ss and ff, larger than the 30 mV first estimated, because the pair runs in moderate inversion. The reviewer found the operating point and headroom, the resting state against mismatch, the supply current, noise, power-up and the discriminator's zero unaffected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Fault and failing case
+     - Severity
+     - State
+     - Run
+   * - D1
+     - The offset skews the duty cycle by about twice the offset over the slope at the stage input. With a 100 mV peak sine at the driver input, which is 100 uV at the limiter input at the specification's least gain of 60 dB, the reviewer's deck gives 55.4 % at tt against 49.3 % with equal devices.
+     - high
+     - Counted. The limiter gives at least 64.9 dB over the 60 mismatch samples, and the duty bench at 100 uV peak with 20 mV of static offset reads 49.95 to 51.30 % at tt, 50.06 to 50.97 % at ss and 50.14 to 52.21 % at ff, with 2.8 points of room (signoff run on commit a7282a7, outside CI). A ratio nearer 1.3, which the reviewer proposed, was not tried, and a ratio of 2 left two ss samples falling back.
+     - duty over 20 samples at every corner
+   * - D2
+     - The skew grows as the carrier weakens, since the slope falls with the amplitude until the signal clips. At 30 mV peak at the driver input the reviewer's deck gives 70.8 %, and below about 18 mV peak the slicer would stop toggling.
+     - medium
+     - Open. No bench measures the duty cycle below the specification's 100 uV, and the item stands on the pending list.
+     - none
+

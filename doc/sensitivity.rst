@@ -99,6 +99,8 @@ noise scale at sens_uv_rms       1.261    1.245    1.278
 bench CPU time (s)               649      987      953
 ===============================  =======  =======  =======
 
+On the revised gain cell the bench was run again in the signoff run of the models configuration on commit a7282a7 (outside CI, extracted limiter). It gives a sensitivity of 27.11, 20.00 and 33.20 uV rms at tt, ss and ff, with the highest failing level at 24.49, 18.07 and 30.00 uV rms and noise scales of 1.252, 1.230 and 1.277. The limiter's noise there is 30.01, 27.08 and 32.19 nV/rtHz, against 31.7 nV/rtHz at tt on the previous cell. The row is still not met.
+
 Every level that the search ran is listed below, in the order run.
 
 ======  ==========================================================================

@@ -16,38 +16,38 @@ FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulato
 
 ## Results
 
-The figures below come from a `signoff run` of both configurations on commit 5b6c203, the revised gain cell with the redrawn limiter, made outside CI on 8 cores, except where the Source column names another run. The discriminator bench's processes were stopped during that run by another job on the machine, so its rows come from a `signoff sim` of the discriminator at tt, ss and ff on the same circuit. The models configuration simulates the limiter from its drawn layout, extracted with its wiring capacitance and with the parallel fingers folded into one device each, and every other block as a transistor-level schematic with estimated wire loads between blocks (ngspice 45, the kit's models). Its verdict is SIGNOFF OPEN: the rows marked open are on signoff/pending with their reasons. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) holds its DRC, LVS and the gain of the limiter alone, and gives SIGNOFF PASS. The model rows come from the model bench in the same run (Model parameters).
+The figures below come from a `signoff run` of both configurations on commit a7282a7, made outside CI on 8 cores while up to five other ngspice runs shared the machine, except where the Source column names another run. The models configuration simulates the limiter from its drawn layout, extracted with its wiring capacitance and with the parallel fingers folded into one device each, and every other block as a transistor-level schematic with estimated wire loads between blocks (ngspice 45, the kit's models). On that commit it gives SIGNOFF FAIL, because lim_gain_mismatch and lim_flow_mismatch were not on its pending list and the planted fault uncrossed_cancel_pair was not caught. All three now stand on signoff/pending, and every other failing item was on the list. The drawn limiter's configuration (signoff/fmfsk_limiter.toml) holds its DRC, LVS and the gain of the limiter alone, and gives SIGNOFF PASS. The model rows come from the model bench in the same run (Model parameters). signoff is the project's sign-off, and only its last line SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | Worst (corner) | Source | State |
 |---|---|---|---|---|---|
-| lim_gain, limiter gain at 455 kHz | at least 60 dB | 71.44 dB | 66.44 dB (ff) | extracted limiter | met |
-| lim_gain_drawn, drawn limiter alone | at least 60 dB | 71.44 dB | 66.44 dB (ff) | extracted | met |
-| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 2.91 MHz | 2.54 MHz (ss) | extracted limiter | met |
-| lim_flow, lower -3 dB corner | at most 20 kHz | 4.84 kHz | 11.74 kHz (ff) | extracted limiter | met |
-| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 49.0 to 50.3 % | 47.76 % (ff sample 14); ss samples 10, 11, 13, 15 and 16 without figure | extracted limiter, other blocks schematic | open |
-| demod_kd, demodulation constant | at least 10 mV/kHz | 14.72 mV/kHz | 13.43 mV/kHz (ff) | extracted limiter, other blocks schematic (signoff sim of discriminator on the same circuit) | met |
-| demod_linearity, over +-6 kHz | at most 5 % | 1.38 % | 1.52 % (ss) | extracted limiter, other blocks schematic (signoff sim of discriminator on the same circuit) | met |
-| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 101.0 uA | tt only | extracted limiter, other blocks schematic | met, over the goal |
+| lim_gain, limiter gain at 455 kHz | at least 60 dB | 71.42 dB | 66.44 dB (ff) | extracted limiter | met |
+| lim_gain_drawn, drawn limiter alone | at least 60 dB | 71.42 dB | 66.44 dB (ff) | extracted | met |
+| lim_fhigh, upper -3 dB corner | at least 2.5 MHz | 2.90 MHz | 2.53 MHz (ss) | extracted limiter | met |
+| lim_flow, lower -3 dB corner | at most 20 kHz | 4.84 kHz | 11.71 kHz (ff) | extracted limiter | met |
+| duty, 100 uV peak with 20 mV offset, 20 mismatch samples a corner | 45 to 55 % | 49.95 to 51.30 % | 52.21 % (ff sample 15) | extracted limiter, other blocks schematic | met |
+| demod_kd, demodulation constant | at least 10 mV/kHz | 14.73 mV/kHz | 13.43 mV/kHz (ff) | extracted limiter, other blocks schematic | met |
+| demod_linearity, over +-6 kHz | at most 5 % | 1.39 % | 1.51 % (ss) | extracted limiter, other blocks schematic | met |
+| supply_current, 1.2 V, 27 C | at most 120 uA (goal 100 uA) | 101.1 uA | tt only | extracted limiter, other blocks schematic | met, over the goal |
 | fsk2_tt, 2-FSK record at tt | 0 bit errors | 0 of 10 bits, eye 128.2 mV | tt only | extracted limiter, other blocks schematic | met |
-| buffer_pm, buffer phase margin | at least 60 deg | 93.7 deg | 93.5 deg (ss) | schematic | met |
-| fsk4_sep, model | at least 25 mV | 43.84 mV | 38.86 mV (ff) | model | met |
-| model_kd_error, model against transistors | at most 10 % | 5.79 % | 5.80 % (ss) | model against schematic blocks and the extracted limiter | met |
-| model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.39 % | 0.49 % (ff) | model | met |
+| buffer_pm, buffer phase margin | at least 60 deg | 93.71 deg | 93.46 deg (ss) | schematic | met |
+| fsk4_sep, model | at least 25 mV | 43.77 mV | 38.93 mV (ff) | model | met |
+| model_kd_error, model against transistors | at most 10 % | 5.77 % | 5.78 % (ss) | model against schematic blocks and the extracted limiter | met |
+| model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.41 % | 0.44 % (ss) | model | met |
 | model_step (own), model steps per carrier period | at least 100 | 100.0 | 100.0 | model | met |
-| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 30.0 nV/rtHz | 32.2 nV/rtHz (ff) | extracted limiter | met |
-| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 30.0 uV | 36.7 uV (ff) | complex-envelope model, calibrated against the passband model | not met in the sensitivity bench run on commit 85bf8a6, before the revised cell (Sensitivity), stretch |
-| lim_gain_mismatch (own), 20 samples a corner | at least 60 dB | 69.2 to 72.9 dB | 64.90 dB (ff); ss sample 12 without a direct operating point reads -48.1 dB | extracted limiter | open |
-| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 4.0 to 5.6 kHz | 12.13 kHz (ff) | extracted limiter | met |
-| buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.7 mV | 24.7 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
-| extractor_shift (own), strong carrier | at most 30 mV | 15.9 mV | 28.6 mV (ss) | extracted limiter | met |
-| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 37.8 mV | 16.7 mV (ff) | extracted limiter | met |
-| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 82.5 us | 155.1 us (ss) | extracted limiter, other blocks schematic | met |
+| lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 30.01 nV/rtHz | 32.19 nV/rtHz (ff) | extracted limiter | met |
+| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 27.1 uV | 33.2 uV (ff) | complex-envelope model, calibrated against the passband model | not met, stretch (Sensitivity) |
+| lim_gain_mismatch (own), 20 samples a corner | at least 60 dB | 69.22 to 72.93 dB | 64.90 dB (ff); ss sample 12 gives no figure, its operating point fell back | extracted limiter | open |
+| lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 3.97 to 5.68 kHz | 12.38 kHz (ff); ss sample 12 gives no figure | extracted limiter | open |
+| buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.72 mV | 24.72 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
+| extractor_shift (own), strong carrier | at most 30 mV | 15.95 mV | 28.58 mV (ss) | extracted limiter | met |
+| extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 37.75 mV | 16.72 mV (ff) | extracted limiter | met |
+| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 86.9 us | 177.0 us (ss) | extracted limiter, other blocks schematic | met |
 | cell_offset_gain (own), one cell's DC gain for its input offset | at most 1 | 0.136 | 0.136 (tt) | schematic cell | met |
 | cell_range (own), pair A's 3 dB range | at least 40 mV | 51.0 mV | 42.1 mV (ss) | schematic cell | met |
 | level_loop_margin (own), level loop phase margin | at least 60 deg | 114.8 deg | 114.8 deg (ss) | schematic limiter | met |
 | dc_load_loop_margin (own), DC load loop phase margin | at least 60 deg | 106.3 deg | 103.9 deg (ss) | schematic limiter | met |
 
-Block currents at tt with a 1 mV carrier (supply bench): limiter 62.6 uA, driver 14.5 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA, 101.0 uA in all, which is 1 uA over the project's goal of 100 uA and within the 120 uA row. Each gain cell has a level loop on its output sources and a DC load on its summing nodes from the next cell's stored input mean (design notes, gain under mismatch, fourth attempt). Over the 60 limiter_ac samples the extracted limiter's gain is 64.9 to 78.1 dB except in the one ss sample whose operating point fell back, each cell's common-mode gain is -0.37 to 0.43 and its output offset 8.3 to 12.5 mV (one sigma). The ff, 70 C, 1.14 V crossing gives 64.18 dB on the schematic and 64.13 dB extracted (signoff sim of limiter_ac in the crossings configuration, same circuit). The other runs at the crossings and the 2 ms strong-carrier run were made on the previous cell and are recorded in Corner records. The drawn limiter measures 600.3 um by 523.3 um (signoff run of its own configuration on commit 5b6c203) and is shown in doc/plots/fmfsk_limiter_layout.png.
+Block currents at tt with a 1 mV carrier (supply bench): limiter 62.6 uA, driver 14.5 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA, 101.1 uA in all, which is 1.1 uA over the project's goal of 100 uA and within the 120 uA row. Each gain cell has a level loop on its output sources and a DC load on its summing nodes from the next cell's stored input mean (design notes, gain under mismatch, fourth attempt). The driver's single-ended stage has a built-in offset, so that its slicer rests in one state at DC and every duty sample finds its operating point directly (design notes, whole-chain operating point at ss). Over the 60 limiter_ac samples the extracted limiter's gain is 64.90 to 78.06 dB except in ss sample 12, whose operating point still falls back. Each cell's output offset is 8.5 to 12.7 mV (one sigma, extracted, Offset budget). At ff, 70 C and 1.14 V the extracted limiter gives 64.13 dB, and every crossing and the skewed corners sf and fs meet the limiter rows (Corner records, signoff sim of the crossings configuration on commit 5961c15, whose circuit differs only in the start source's length, which sets no operating point). The 2 ms strong-carrier run of the revised cell is in Corner records too. The drawn limiter measures 600.3 um by 523.3 um (signoff's area figure 314,230 um2) and is shown in doc/plots/fmfsk_limiter_layout.png.
 
 ## Commands
 
@@ -95,7 +95,7 @@ Every item below except the last two also stands on signoff/pending, with its re
 
 | item | reason |
 |---|---|
-| planted fault uncrossed_cancel_pair | not built yet. It is to be caught by spec:duty, which fails without it. straight_cross_in_layout is caught by LVS and small_quad_cap by spec:fsk4_sep |
-| whole-chain operating point at ss with mismatch | five of 20 duty samples and one limiter_ac sample at ss find their operating point only by the transient fallback, so duty, lim_gain_mismatch and lim_flow_mismatch stay open (design notes, whole-chain operating point at ss) |
+| whole-chain operating point at ss with mismatch | one limiter_ac sample at ss (sample 12) finds its operating point only by the transient fallback, so lim_gain_mismatch and lim_flow_mismatch stay open (design notes, whole-chain operating point at ss). Every duty sample now converges directly |
+| duty cycle below 100 uV | the driver stage's built-in offset skews the duty cycle more at weaker carriers (design review, D2), and no bench measures it there |
 | logic bench, Icarus reset test, OpenROAD flow, logic fault | the IP has no clocked or digital state, so there is none |
 | own script measuring LU.b and the wide-metal spacing | signoff runs the kit's DRC deck, which measures both rules, on the drawn limiter, and the layout script draws both rules by construction |
