@@ -1,11 +1,11 @@
 FMFSKIFSTRIP datasheet
 ======================
 
-FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulator for a 1.2 V pager or low-rate FSK receiver on IHP SG13G2. It is placed behind a ceramic IF filter of 1.5 kohm and delivers the demodulated baseband as a voltage at dout. Its demodulation constant is 14.7 mV/kHz at the typical corner, and the whole strip draws 88.4 uA from 1.2 V at 27 C.
+FMFSKIFSTRIP is a 455 kHz IF limiting amplifier and quadrature FM/FSK demodulator for a 1.2 V pager or low-rate FSK receiver on IHP SG13G2. It is placed behind a ceramic IF filter of 1.5 kohm and delivers the demodulated baseband as a voltage at dout. Its demodulation constant is 14.7 mV/kHz at the typical corner, and the whole strip draws 101.1 uA from 1.2 V at 27 C with a 1 mV peak carrier (Supply current).
 
 The limiter is three gain cells with feedforward offset cancellation. Each cell has a crossed second pair whose gates see the cell's input through a pseudo-resistor and cap_cmim low-pass, so the cell amplifies the carrier and cancels its input offset below about 4 kHz. No coupling capacitor and no DC feedback loop around the limiter are needed. A limiting driver turns the limiter output into complementary rail-to-rail square waves, which drive two external tanks through on-chip 2 pF capacitors and switch a PMOS Gilbert-cell detector without a tail source. An rppd and cap_cmim low-pass of about 8 kHz and a five-transistor OTA buffer follow the detector. Every block is biased from one external 2 uA reference current.
 
-The IP has no clocked or digital state, no enable and no reset. It runs as soon as the supply and the reference current are present.
+The IP has no clocked or digital state, no enable and no reset. It runs once the supply and the reference current are present and its stored levels have settled (Power-up).
 
 Block diagram
 -------------
@@ -145,14 +145,14 @@ Note that signoff's own table and values.csv label every row of the models confi
      - extracted
      - a7282a7, drawn limiter
      - met
-   * - lim_fhigh, upper -3 dB corner
+   * - lim_fhigh, upper -3 dB corner. Both corners are taken 3 dB below the gain at 455 kHz. The gain rises above that value between the lower corner and 455 kHz.
      - at least 2.5 MHz
      - 2.902 MHz
      - 2.532 MHz (ss)
      - extracted
      - a7282a7, models
      - met
-   * - lim_flow, lower -3 dB corner
+   * - lim_flow, lower -3 dB corner. Both corners are taken 3 dB below the gain at 455 kHz. The gain rises above that value between the lower corner and 455 kHz.
      - at most 20 kHz
      - 4.836 kHz
      - 11.71 kHz (ff)
@@ -264,7 +264,7 @@ Note that signoff's own table and values.csv label every row of the models confi
      - mixed
      - a7282a7, models
      - met
-   * - powerup_settle (own), duty within 45 to 55 % after a 10 us ramp
+   * - powerup_settle (own), duty within 45 to 55 % after a 10 us ramp, with no static input offset
      - at most 1000 us
      - 86.93 us
      - 177.0 us (ss)
@@ -367,7 +367,7 @@ The model bench runs the Verilog-A model of the whole strip, with the tanks and 
 Limiter response
 ----------------
 
-The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with the bias block and the driver as load, and takes the small-signal response from limp and limn. The response has a lower corner where the offset extractors take over and an upper corner set by the three cell poles.
+The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with the bias block and the driver as load, and takes the small-signal response from limp and limn. The response has a lower corner where the offset extractors take over and an upper corner set by the three cell poles. Both corners are taken 3 dB below the gain at 455 kHz. The gain rises above that value between the lower corner and 455 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -397,36 +397,12 @@ The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with th
 
    Gain and phase of limp - limn over inp - inn at tt, extracted limiter, from the limiter_ac bench of the signoff run on commit a7282a7, drawn by the plot commands of `make plots` from that run's folder.
 
-The limiter's gain depends strongly on mismatch, because no cell has a level control and each cell's own offset reaches the next cell with a DC gain of about 20. The specification holds lim_gain and lim_fhigh at the nominal corners only. The 20 mismatch samples that the CI run made for lim_flow_mismatch give the spread below, which a receiver design must allow for. The upper corner also falls below 2.5 MHz in one sample at tt (2.468 MHz) and three at ss (2.152 to 2.430 MHz).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Over 20 samples
-     - tt
-     - ss
-     - ff
-   * - gain at 455 kHz (dB)
-     - 36.35 to 69.85
-     - 20.12 to 74.94
-     - 46.19 to 62.19
-   * - samples below 60 dB
-     - 6
-     - 7
-     - 18
-   * - upper corner (MHz)
-     - 2.468 to 6.094
-     - 2.152 to 3.460
-     - 3.568 to 10.12
-   * - lower corner (kHz)
-     - 3.351 to 110.7
-     - 2.909 to 80.52
-     - 6.126 to 16.77
+Each gain cell has a level loop on its output sources and a DC load on its summing nodes (design notes, gain under mismatch, fourth attempt). The specification holds lim_gain and lim_fhigh at the nominal corners only, and the project's own rows lim_gain_mismatch and lim_flow_mismatch hold the gain and the lower corner over 20 mismatch samples at each corner (Electrical characteristics). In the signoff run on commit a7282a7, extracted limiter, 59 of the 60 samples read 64.90 to 78.06 dB at 455 kHz, lowest at ff, and a lower corner of 2.82 to 12.38 kHz, highest at ff. ss sample 12 finds its operating point only by the transient fallback and gives no figure. The record kept from that run holds neither the ranges at ss and ff alone nor the upper corner over the samples, so they are not given here.
 
 Supply current
 --------------
 
-The supply bench runs the whole strip at tt with an ammeter in the supply of each block. The figures are averages over the last 22 us of the idle and of the carrier interval (1 mV peak at the pins), and the bias figure includes the 2 uA of iref.
+The supply bench runs the whole strip at tt with an ammeter in the supply of each block, 2 uA into iref from a source referred to vdd and the rated load. The figures are averages over the last 22 us of the idle and of the carrier interval (1 mV peak at the pins), and the bias figure includes the 2 uA of iref.
 
 .. list-table::
    :header-rows: 1
@@ -434,26 +410,26 @@ The supply bench runs the whole strip at tt with an ammeter in the supply of eac
    * - Block
      - Current with carrier
    * - fmfsk_limiter
-     - 50.14 uA
+     - 62.6 uA
    * - fmfsk_driver
-     - 14.27 uA
+     - 14.5 uA
    * - fmfsk_bias, with iref
-     - 12.11 uA
+     - 12.1 uA
    * - fmfsk_detector
-     - 9.752 uA
+     - 9.8 uA
    * - fmfsk_filter
-     - 2.076 uA
+     - 2.1 uA
    * - total with carrier
-     - 88.36 uA
-   * - total without signal
-     - 85.06 uA
+     - 101.1 uA
 
-The supply current is specified at tt only, and the supply bench was not run at ss or ff. The limiter alone draws 44.30 uA at ss and 56.66 uA at ff without signal (limiter_ac).
+The figures come from the supply bench of the signoff run on commit a7282a7 (mixed: extracted limiter, other blocks schematic). The bench also measures the total without a signal, but that run's figure was not kept with its record, so it is not given here. The supply current is specified at tt only, and the supply bench was not run at ss or ff.
 
 Power-up
 --------
 
-The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV peak carrier at the pins from the start, and runs the whole strip for 1,050 us. The settling time is the time after which the duty cycle of lop stays within 45 to 55 % for the rest of the record. It reads 223.3 us at tt, 476.0 us at ss and 69.40 us at ff. At tt lop starts to toggle about 19 us after the start of the ramp with a duty cycle near 99 %, which then swings between 37.4 and 55.3 % while the offset extractors charge their 4 pF capacitors through the pseudo-resistors (design notes, power-up at ss), and rests at 49.5 % from about 500 us.
+The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV peak carrier at the pins from the start and no static input offset, and runs the whole strip for 1,050 us. The settling time is the time after which the duty cycle of lop stays within 45 to 55 % for the rest of the record. In the signoff run on commit a7282a7 (mixed) it reads 86.93 us at tt and 177.0 us at ss. That run also met powerup_settle at ff, below the ss figure, which is the row's worst, but its ff figure was not kept with the run's record. At tt, as read off the figure below, the duty cycle of lop starts near 100 %, falls to about 70 % by 65 us and to 55 % at 86.9 us, dips to about 49 % near 200 us, rises to about 51 % near 400 us, and rests near 50.5 % from about 600 us.
+
+The settling figures hold with no static input offset. With the 20 mV static offset at the pins, powerup_settle fails at tt: lop is not settled 1,000 us after a 10 us ramp or after a 50 us dip of the supply to 0 V, nor 600 us after the end of a 1 ms ramp, because the precharge leaves the stored levels apart and they then settle through the pseudo-resistors (review runs at tt on commit dad2df8, outside CI, whose circuit is that of a7282a7; no bench of the project runs this case; design notes, power-up with a static input offset).
 
 .. figure:: plots/powerup_tt.png
 

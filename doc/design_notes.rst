@@ -166,6 +166,9 @@ Whole-chain operating point at ss
 Power-up at ss
    From a 10 us supply ramp the chain settled at 49.6 us at tt and 12.3 us at ff, but lop did not toggle within 200 us at ss. At -20 C the element's clamps, diode-connected PMOS of w=1u, stay off until their nodes are about one threshold apart, and the extractor capacitors then charge only at the element's saturation current of a few nA. The clamps are now w=10u, which conducts more below the threshold, and lop toggles from 155 us and reaches 51 % by 184 us at ss (private run, 200 us). With the extracted limiter the duty cycle at ss first rises to 82 % when lop starts to toggle near 210 us, stays near 65 % while the extractors charge, and passes 50 % only at about 290 us, so the 300 us record ended before 20 periods had settled (signoff sim of powerup at ss). The record now runs 1,050 us, the 1,000 us of powerup_settle and 20 periods more, so that any settling time within the limit can be read. The extracted limiter settles at 476.0 us at ss (signoff sim, 429 s of CPU). At tt the extracted limiter also settles later than the schematic one. Its duty cycle reaches 50 % at 50 us, as on the schematic, but then drifts down to 37 % near 170 us and returns within 45 to 55 % at 223 us, while the schematic limiter stays within the band from 43 us to the end of the same 1,050 us record (CI run of commit 7fefe39, and signoff sim --schematic of powerup at tt). The drift comes from the drawn limiter's wiring, probably its unequal couplings into the extractor nodes while the stored levels charge, and its cause was not traced further. powerup_settle is met at every corner (223.3, 476.0 and 69.4 us at tt, ss and ff).
 
+Power-up with a static input offset
+   The precharge switches are PMOS gated by start, which rises slowly, so towards the end of the precharge window they conduct near threshold. With a static differential offset at the pins, cell 1's two stored levels then charge at unequal rates and are left apart when the switches open. The later cells store an uncancelled offset, and the stored levels settle one cell after another at the pseudo-resistors' small current. With the 20 mV static offset of the duty bench, powerup_settle fails at tt after a 10 us ramp and after a 50 us dip of the supply to 0 V. With a 1 ms ramp the start node follows vdd and the switches never conduct, and after a dip the start node keeps part of its charge, so lop is not settled 600 us after the end of a 1 ms ramp, nor 1,000 us after a dip (review runs at tt on commit dad2df8, outside CI). In every case the strip reaches its operating point and meets duty from there, and no requirement sets a start-up time, so no fix was built and powerup_settle is stated with no static input offset.
+
 Time step failure at node iref
    The discriminator, deviation and extractor transients at ss stop between 18 and 67 us with a time step too small at node iref, and an earlier fsk2 run at tt stopped the same way at 2.86 ms. iref is the node of the reference loop that holds the reference drain near the tail level. The extractor run at ss, which fails at 17.6 us, was repeated outside CI (private decks v0 to v5). A 10 pF loop capacitor, 10 pF on vbn and a stronger follower all failed, at 17.6, 41.8 and 6.6 us. A plain diode reference in place of the loop ran to the end, which places the fault in the loop, but it brings back the 12 to 18 % mirror error that the bleed sources are now sized against. A step of iref by 10 % in a bias-and-limiter deck settled without overshoot at tt and ss, so the loop is not oscillating at small signal. An rshunt of 1e12 ohm from every node (a simulator setting) let one 90 us ss run finish but did not cure the CI runs. The cause is open, and the loop's stability and start-up are listed.
 

@@ -389,3 +389,20 @@ The driver's single-ended stage was given a built-in offset (xmd1 three times as
      - Open. No bench measures the duty cycle below the specification's 100 uV, and the item stands on the pending list.
      - none
 
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Fault and failing case
+     - Severity
+     - State
+     - Run
+   * - S1
+     - Supply, power-up and mismatch figures were the previous cell's, start-up was claimed for any input, and the corners' reference was unstated.
+     - medium
+     - Fixed in the datasheet. With 20 mV static offset, power-up fails at tt.
+     - review, dad2df8

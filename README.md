@@ -41,7 +41,7 @@ The figures below come from a `signoff run` of both configurations on commit a72
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.72 mV | 24.72 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
 | extractor_shift (own), strong carrier | at most 30 mV | 15.95 mV | 28.58 mV (ss) | extracted limiter | met |
 | extractor_margin (own), pair B Vds minus Vdsat | at least 0 mV | 37.75 mV | 16.72 mV (ff) | extracted limiter | met |
-| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp | at most 1000 us | 86.9 us | 177.0 us (ss) | extracted limiter, other blocks schematic | met |
+| powerup_settle (own), duty within 45 to 55 % after a 10 us ramp, with no static input offset | at most 1000 us | 86.9 us | 177.0 us (ss) | extracted limiter, other blocks schematic | met |
 | cell_offset_gain (own), one cell's DC gain for its input offset | at most 1 | 0.136 | 0.136 (tt) | schematic cell | met |
 | cell_range (own), pair A's 3 dB range | at least 40 mV | 51.0 mV | 42.1 mV (ss) | schematic cell | met |
 | level_loop_margin (own), level loop phase margin | at least 60 deg | 114.8 deg | 114.8 deg (ss) | schematic limiter | met |
