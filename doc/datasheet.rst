@@ -31,7 +31,7 @@ Block diagram
    * - fmfsk_bias
      - NMOS and PMOS mirrors from iref, the pseudo-resistor bias vpr, the input level vcm from a half gain cell, and 1:10 replicas of the detector's top device (vsw) and quad (vtk). It contains no loop, so it needs no start-up circuit.
    * - fmfsk_limiter
-     - On-chip termination of 750 ohm from each input to vcm and three fmfsk_gain_cell in cascade, 23.6 dB each at the typical corner. This is the only drawn block.
+     - On-chip termination of 750 ohm from each input to vcm and three fmfsk_gain_cell in cascade, 23.5 to 24.1 dB each at the typical corner (Limiter response). This is the only drawn block.
    * - fmfsk_driver
      - One offset-cancelling input cell, a differential to single-ended stage coupled through 2 pF, a slicer and inverters. lop and lon swing rail to rail, gp and gn swing between vdd and vsw.
    * - fmfsk_detector
@@ -119,6 +119,8 @@ In that run every bench that contains the limiter simulates its extracted netlis
 - model: the behavioural model.
 
 Note that signoff's own table and values.csv label every row of the models configuration "schematic", although the deck of each run folder holds the extracted limiter.
+
+Where the record kept from that run lacks a figure, the sections below take it from the rerun on commit 732d1d6: a signoff run of the models configuration made by .ci/run on a clean clone outside the project's CI, on a slower host. Its circuit, decks and seeds are those of a7282a7, with the same extracted limiter, and every figure of it that was compared with that run's record (the limiter rows and their mismatch ranges, the block currents, buffer_following, lim_noise and sensitivity) is equal. Its three powerup runs ran past signoff's time limit and give no figure.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +371,8 @@ Limiter response
 
 The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with the bias block and the driver as load, and takes the small-signal response from limp and limn. The response has a lower corner where the offset extractors take over and an upper corner set by the three cell poles. Both corners are taken 3 dB below the gain at 455 kHz. The gain rises above that value between the lower corner and 455 kHz.
 
+The table below gives each cell's figures in the nominal limiter_ac runs of the rerun on commit 732d1d6 (extracted limiter, Electrical characteristics). The three cell gains add up to lim_gain.
+
 .. list-table::
    :header-rows: 1
 
@@ -377,27 +381,49 @@ The limiter_ac bench drives the limiter from a floating 1.5 kohm source, with th
      - ss
      - ff
    * - gain of cells 1, 2, 3 (dB)
-     - 23.65, 23.64, 23.65
-     - 25.34, 25.34, 25.31
-     - 21.50, 20.93, 21.53
+     - 23.83, 24.05, 23.54
+     - 25.53, 25.65, 25.19
+     - 22.33, 22.46, 21.65
    * - pole of cells 1, 2, 3 (MHz)
-     - 6.554, 6.617, 6.503
-     - 5.811, 5.876, 5.591
-     - 7.710, 8.269, 8.105
+     - 6.263, 6.314, 5.464
+     - 5.599, 5.615, 4.673
+     - 7.114, 7.237, 6.641
    * - tail level of cells 1, 2, 3 (V)
-     - 0.389, 0.395, 0.387
-     - 0.345, 0.353, 0.342
-     - 0.471, 0.479, 0.471
+     - 0.387, 0.431, 0.448
+     - 0.342, 0.364, 0.370
+     - 0.471, 0.539, 0.568
    * - output level of cells 1, 2, 3 (V)
-     - 0.677, 0.668, 0.679
-     - 0.714, 0.701, 0.718
-     - 0.692, 0.683, 0.692
+     - 0.718, 0.737, 0.741
+     - 0.726, 0.733, 0.734
+     - 0.760, 0.792, 0.803
 
 .. figure:: plots/limiter_ac_tt.png
 
    Gain and phase of limp - limn over inp - inn at tt, extracted limiter, from the limiter_ac bench of the signoff run on commit a7282a7, drawn by the plot commands of `make plots` from that run's folder.
 
-Each gain cell has a level loop on its output sources and a DC load on its summing nodes (design notes, gain under mismatch, fourth attempt). The specification holds lim_gain and lim_fhigh at the nominal corners only, and the project's own rows lim_gain_mismatch and lim_flow_mismatch hold the gain and the lower corner over 20 mismatch samples at each corner (Electrical characteristics). In the signoff run on commit a7282a7, extracted limiter, 59 of the 60 samples read 64.90 to 78.06 dB at 455 kHz, lowest at ff, and a lower corner of 2.82 to 12.38 kHz, highest at ff. ss sample 12 finds its operating point only by the transient fallback and gives no figure. The record kept from that run holds neither the ranges at ss and ff alone nor the upper corner over the samples, so they are not given here.
+Each gain cell has a level loop on its output sources and a DC load on its summing nodes (design notes, gain under mismatch, fourth attempt). The specification holds lim_gain and lim_fhigh at the nominal corners only, and the project's own rows lim_gain_mismatch and lim_flow_mismatch hold the gain and the lower corner over 20 mismatch samples at each corner (Electrical characteristics). Over the 60 samples of the signoff run on commit a7282a7, extracted limiter, 59 read 64.90 to 78.06 dB at 455 kHz, lowest at ff, and a lower corner of 2.82 to 12.38 kHz, highest at ff. ss sample 12 finds its operating point only by the transient fallback and gives no figure. The record kept from that run holds no range at each corner, so the table below comes from the limiter_ac samples of the rerun on commit 732d1d6. Both corners are taken 3 dB below each sample's own gain at 455 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Over 20 samples
+     - tt
+     - ss, 19 samples
+     - ff
+   * - gain at 455 kHz (dB)
+     - 69.22 to 72.93
+     - 73.83 to 78.06
+     - 64.90 to 67.60
+   * - upper corner (MHz)
+     - 2.881 to 2.931
+     - 2.516 to 2.561
+     - 3.302 to 3.396
+   * - lower corner (kHz)
+     - 3.967 to 5.679
+     - 2.821 to 4.456
+     - 10.85 to 12.38
+
+The ss column leaves out sample 12, whose operating point fell back in that run too.
 
 Supply current
 --------------
@@ -421,8 +447,10 @@ The supply bench runs the whole strip at tt with an ammeter in the supply of eac
      - 2.1 uA
    * - total with carrier
      - 101.1 uA
+   * - total without signal
+     - 97.1 uA
 
-The figures come from the supply bench of the signoff run on commit a7282a7 (mixed: extracted limiter, other blocks schematic). The bench also measures the total without a signal, but that run's figure was not kept with its record, so it is not given here. The supply current is specified at tt only, and the supply bench was not run at ss or ff.
+The figures with the carrier come from the supply bench of the signoff run on commit a7282a7 (mixed: extracted limiter, other blocks schematic). That run's total without a signal was not kept with its record, and 97.1 uA comes from the supply bench of the rerun on commit 732d1d6 (mixed, 101.1 uA with the carrier there too). The supply current is specified at tt only, and the supply bench was not run at ss or ff. Without a signal the limiter alone draws 62.4, 54.7 and 71.2 uA at tt, ss and ff at the operating point of the nominal limiter_ac runs of that rerun (extracted limiter).
 
 Power-up
 --------
