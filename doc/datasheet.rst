@@ -455,7 +455,7 @@ The figures with the carrier come from the supply bench of the signoff run on co
 Power-up
 --------
 
-The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV peak carrier at the pins from the start and no static input offset, and runs the whole strip for 1,050 us. The settling time is the time after which the duty cycle of lop stays within 45 to 55 % for the rest of the record. In the signoff run on commit a7282a7 (mixed) it reads 86.93 us at tt and 177.0 us at ss. That run also met powerup_settle at ff, below the ss figure, which is the row's worst, but its ff figure was not kept with the run's record. At tt, as read off the figure below, the duty cycle of lop starts near 100 %, falls to about 70 % by 65 us and to 55 % at 86.9 us, dips to about 49 % near 200 us, rises to about 51 % near 400 us, and rests near 50.5 % from about 600 us.
+The powerup bench ramps vdd and iref together from zero in 10 us, with a 100 uV peak carrier at the pins from the start and no static input offset, and runs the whole strip for 1,050 us. The settling time is the time after which the duty cycle of lop stays within 45 to 55 % for the rest of the record. In the signoff run on commit a7282a7 (mixed) it reads 86.93 us at tt and 177.0 us at ss. That run also met powerup_settle at ff, but its ff figure was not kept with the run's record. A clean-clone .ci/run of commit f013fff, outside the project's CI, whose circuit and decks are those of a7282a7 and whose powerup runs had 60 minutes, reads 64.63 us at ff, and 86.93 and 177.0 us at tt and ss as that run did. At tt, as read off the figure below, the duty cycle of lop starts near 100 %, falls to about 70 % by 65 us and to 55 % at 86.9 us, dips to about 49 % near 200 us, rises to about 51 % near 400 us, and rests near 50.5 % from about 600 us.
 
 The settling figures hold with no static input offset. With the 20 mV static offset at the pins, powerup_settle fails at tt: lop is not settled 1,000 us after a 10 us ramp or after a 50 us dip of the supply to 0 V, nor 600 us after the end of a 1 ms ramp, because the precharge leaves the stored levels apart and they then settle through the pseudo-resistors (review runs at tt on commit dad2df8, outside CI, whose circuit is that of a7282a7; no bench of the project runs this case; design notes, power-up with a static input offset).
 
