@@ -6,6 +6,8 @@ discriminator curve from five steady carriers
 .param offset=0
 vsig sp sn dc 0 sin(0 2m {carrier + offset})
 
+* dout is averaged over whole carrier periods from 150 us. Records cut at
+* 200 us read within 0.1 mV of the same records at 250 us.
 .save v(dout) v(xtop.pdp)
 .control
 set wr_singlescale
@@ -13,7 +15,7 @@ set wr_vecnames
 foreach hz -6000 -3000 0 3000 6000
   alterparam offset=$hz
   reset
-  tran 22n 250u
+  tran 22n 200u
   wrdata carrier_$hz v(dout) v(xtop.pdp)
 end
 .endc

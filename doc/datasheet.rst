@@ -317,7 +317,7 @@ Further figures without a limit of their own, from the clean-clone CI run of com
 Discriminator curve
 -------------------
 
-The discriminator bench runs the whole strip at five steady carriers, each from its own operating point, with 1 mV peak at the pins. dout is averaged over whole carrier periods after 150 us. The demodulation constant is the least-squares slope of the five levels, and the linearity figure is the largest residual from that line as a share of the line's change over the 12 kHz span.
+The discriminator bench runs the whole strip at five steady carriers, each from its own operating point, with 1 mV peak at the pins. dout is averaged over whole carrier periods from 150 us to the end of each record, which is 200 us long (250 us in the signoff run on commit a7282a7 that the table below comes from; records of the same deck cut at 200 us read within 0.1 mV of the full ones, Bench CPU times). The demodulation constant is the least-squares slope of the five levels, and the linearity figure is the largest residual from that line as a share of the line's change over the 12 kHz span.
 
 .. list-table::
    :header-rows: 1

@@ -176,6 +176,9 @@ Time step failure at node iref
 
    The stops come from the slicer's hysteresis. A stopped run repeats at the same time when its deck is run again, and the solutions saved up to each stop show the slicer in mid-switch, with slice rising and sgla falling. Two reproduced stops were taken apart in private copies of the sign-off decks at tt: the discriminator's +3 kHz carrier at 144.2 us and the deviation's +10 kHz carrier at 142.0 us. Both ran to their end once xsh1 and xsh2 were taken out, and nothing else was changed. Changes at the pin only moved the stops. With the diode on the vbn side of the 290 ohm rppd, the discriminator at tt and ff and the extractor at tt ran through and the deviation at tt stopped. With the pin and vbn joined into one net, the deviation and the extractor ran through and the discriminator at tt stopped. The trapezoidal method ran the tt discriminator through and stopped the tt extractor at 23 us. The pin keeps its 290 ohm rppd and the method stays gear. The hysteresis is gone (see whole-chain operating point at ss), and in the whole sign-off run that followed no transient stopped.
 
+Sign-off run past the CI time limit
+   The project's CI of commit 00dd14a ran past its 7,200 s on a slower host, with 6,475 s in the spec check alone. signoff starts each bench's runs in the order in which the rows first name it, so the project's longest runs, three powerup runs of about 2,300 s, started last, and with all eight cores busy every whole-chain record cost about 2 s of CPU per simulated microsecond there. The project's rows now name the long benches first, the discriminator and deviation records end at 200 us, and the model bench runs only the two outer carriers (Bench CPU times, run order and record lengths). KLU, which cut a discriminator carrier's time by 9 % at tt, made the whole chain's operating point fall back to a transient one at ss, so only the powerup deck, which starts from zero without an operating point, uses it.
+
 Layout
 ------
 

@@ -65,7 +65,7 @@ buffer offset (mV)      6.96     8.35     5.40     filter
 Figures
 -------
 
-The transistors' demodulation constant is taken in the same bench, on the whole chain, from three steady carriers at -6, 0 and +6 kHz with 1 mV peak at the pins, each 170 us from the operating point and averaged over the whole carrier periods after 120 us. The model is run on exactly the same carriers and windows. The 4-FSK record has 64 symbols at 1,600 symbols/s with deviations of -4.8, -1.6, +1.6 and +4.8 kHz, continuous phase and 1 mV peak, and dout is sampled 40 us after each symbol centre. The separation is the lowest sample of each level less the highest sample of the level below it, the least over the three pairs. The tank check runs two steady carriers 500 Hz either side of the model tank's centre and compares the slope of the tank's phase against lop - lon with -2Q/f0 of the tank as loaded by Cq and the quad's gates. Every model transient uses a maximum step of a hundredth of the period of the highest carrier in it.
+The transistors' demodulation constant is taken in the same bench, on the whole chain, from two steady carriers at -6 and +6 kHz with 1 mV peak at the pins, each 170 us from the operating point and averaged over the whole carrier periods after 120 us. The least-squares slope over carriers at -6, 0 and +6 kHz depends only on the outer two, so the bench no longer runs the centre carrier (it did until commit 00dd14a, and the table below comes from a run with it). The model is run on exactly the same carriers and windows. The 4-FSK record has 64 symbols at 1,600 symbols/s with deviations of -4.8, -1.6, +1.6 and +4.8 kHz, continuous phase and 1 mV peak, and dout is sampled 40 us after each symbol centre. The separation is the lowest sample of each level less the highest sample of the level below it, the least over the three pairs. The tank check runs two steady carriers 500 Hz either side of the model tank's centre and compares the slope of the tank's phase against lop - lon with -2Q/f0 of the tank as loaded by Cq and the quad's gates. Every model transient uses a maximum step of a hundredth of the period of the highest carrier in it.
 
 ===============================  =======  =======  =======  ===========
 Figure                           tt       ss       ff       Source
@@ -85,7 +85,7 @@ bench CPU time (s)               354      391      339      both
 
 The same run's figures and limits are in the models configuration as fsk4_sep, model_kd_error, model_phase_slope and model_step, and every one is met. The transistor ngspice run takes about 70 % of the bench's CPU time.
 
-The shorter transistor record was checked against the discriminator bench at tt (signoff sim on commit 7fefe39, five carriers of 250 us, 14.724 mV/kHz). The same five files cut to 170 us with the window from 120 us give 14.676 mV/kHz, and the three carriers -6, 0 and +6 kHz of that cut give 14.489 mV/kHz, 1.6 % below the discriminator's figure. The difference comes from the curvature that three points cannot fit and is the same for the model, which is run on the same three carriers.
+The shorter transistor record was checked against the discriminator bench at tt (signoff sim on commit 7fefe39, five carriers of 250 us, 14.724 mV/kHz). The same five files cut to 170 us with the window from 120 us give 14.676 mV/kHz, and the three carriers -6, 0 and +6 kHz of that cut give 14.489 mV/kHz, 1.6 % below the discriminator's figure. The difference comes from the curvature that the outer carriers cannot see and is the same for the model, which is run on the same carriers.
 
 Known differences
 -----------------

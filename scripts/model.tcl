@@ -224,8 +224,13 @@ proc model::error_pct {value reference} {
 }
 
 # Least-squares slope of the output levels against the carrier offsets,
-# in mV/kHz, from offsets in Hz and levels in volts.
+# in mV/kHz, from offsets in Hz and levels in volts. Two carriers give the
+# chord between them, which is the least-squares slope of any set of
+# carriers spaced evenly between and including them.
 proc model::demodulation_constant {offsets levels} {
+    if {[llength $offsets] != [llength $levels] || [llength $offsets] < 2} {
+        error "model: [llength $offsets] carrier offsets against [llength $levels] levels"
+    }
     set khz {}
     foreach offset $offsets {
         if {![measure::is_finite $offset]} {
@@ -237,6 +242,14 @@ proc model::demodulation_constant {offsets levels} {
         if {![measure::is_finite $level]} {
             error "model: level $level is no finite number"
         }
+    }
+    if {[llength $khz] == 2} {
+        lassign $khz low high
+        lassign $levels low_level high_level
+        if {$low == $high} {
+            error "model: both carriers sit at $low kHz"
+        }
+        return [expr {1e3 * ($high_level - $low_level) / ($high - $low)}]
     }
     return [expr {1e3 * [lindex [measure::fit $khz $levels] 0]}]
 }

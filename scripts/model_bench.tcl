@@ -19,7 +19,10 @@ if {![file readable $osdi]} {
 
 source [file join $here model_blocks.tcl]
 
-set offsets {-6000 0 6000}
+# The least-squares slope over carriers at -6, 0 and +6 kHz depends only on
+# the outer two, so the centre carrier is not run: each whole-chain carrier
+# costs a third of the bench's time.
+set offsets {-6000 6000}
 set settled 120e-6
 set record 170e-6
 
@@ -48,7 +51,9 @@ end
 }
 
 # transistor demodulation constant
-carrier_sweep transistors $whole_chain transistors
+# A carrier whose operating point fell back to a transient one leaves the
+# stored levels wherever the ramp put them, so such a run gives no figure.
+measure::require_direct_op [carrier_sweep transistors $whole_chain transistors]
 
 proc carrier_levels {prefix} {
     global folder offsets carrier settled

@@ -1,5 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
+# Every carrier starts from the whole chain's operating point, and one that
+# fell back to a transient operating point leaves the stored levels wherever
+# the ramp put them.
+measure::require_direct_op [file join $env(SIGNOFF_DIR) run.log]
+
 set carrier 455e3
 set settled 150e-6
 set expected {-6000 -3000 0 3000 6000}

@@ -346,10 +346,11 @@ proc discriminator_records {folder offsets slope} {
     foreach offset $offsets {
         set frequency [expr {455e3 + $offset}]
         set body [format {0.3 + %g * %g + 0.02 * sin(4 * acos(-1) * %g * $t)} $slope [expr {$offset / 1000.0}] $frequency]
-        lassign [waveform $body 250e-6 11e-9] times dout
+        lassign [waveform $body 200e-6 11e-9] times dout
         set pdp [lmap value $dout {expr {$value + 0.001}}]
         write_table [file join $folder carrier_$offset] {time v(dout) v(xtop.pdp)} [list $times $dout $pdp]
     }
+    makeFile "Note: Starting dynamic gmin stepping\nInitial Transient Solution\n" run.log $folder
 }
 
 test post-discriminator {a line of 15 mv/khz gives 15 and no nonlinearity} -setup {
@@ -373,6 +374,69 @@ test post-discriminator-falling {a falling curve gives a negative constant} -set
 } -cleanup {
     removeDirectory post_disc_falling
 } -result 1
+
+test post-discriminator-fallback {the discriminator post fails on a run whose operating point fell back} -setup {
+    set folder [makeDirectory post_disc_fallback]
+    discriminator_records $folder {-6000 -3000 0 3000 6000} 0.015
+    makeFile "Initial Transient Solution\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" run.log $folder
+} -body {
+    run_post post_discriminator.tcl $folder
+} -cleanup {
+    removeDirectory post_disc_fallback
+} -returnCodes error -match glob -result "*fell back to a transient one*"
+
+# dout and the filtered pdp at -10 and +10 kHz, dout offset from it by
+# the given volts at each carrier
+proc deviation_records {folder errors} {
+    foreach offset {-10000 10000} error $errors {
+        set frequency [expr {455e3 + $offset}]
+        set level [expr {0.3 + 0.015 * $offset / 1000.0}]
+        set body [format {%g + 0.02 * sin(4 * acos(-1) * %g * $t)} $level $frequency]
+        lassign [waveform $body 200e-6 11e-9] times lp
+        set dout [lmap value $lp {expr {$value + $error}}]
+        write_table [file join $folder carrier_$offset] {time v(dout) v(xtop.xfilt.lp)} [list $times $dout $lp]
+    }
+    makeFile "Note: Starting dynamic gmin stepping\nInitial Transient Solution\n" run.log $folder
+}
+
+test post-deviation {errors of +3 and -5 mV read 5 mV in either order, and dout's span reads 292 and 308 mV} -setup {
+    set first [makeDirectory post_dev_a]
+    set second [makeDirectory post_dev_b]
+    deviation_records $first {0.003 -0.005}
+    deviation_records $second {-0.005 0.003}
+} -body {
+    set found {}
+    foreach folder [list $first $second] span_expected {292.0 308.0} {
+        set printed [run_post post_deviation.tcl $folder]
+        regexp {buffer_error_mv = (\S+)} $printed -> error
+        regexp {span_mv = (\S+)} $printed -> span
+        lappend found [near $error 5.0 0.01] [near $span $span_expected 0.05]
+    }
+    set found
+} -cleanup {
+    removeDirectory post_dev_a
+    removeDirectory post_dev_b
+} -result {1 1 1 1}
+
+test post-deviation-fallback {the deviation post fails on a run whose operating point fell back} -setup {
+    set folder [makeDirectory post_dev_fallback]
+    deviation_records $folder {0.003 -0.005}
+    makeFile "Note: Transient op started\nNote: Transient op finished successfully\n" run.log $folder
+} -body {
+    run_post post_deviation.tcl $folder
+} -cleanup {
+    removeDirectory post_dev_fallback
+} -returnCodes error -match glob -result "*fell back to a transient one*"
+
+test post-deviation-missing {a missing carrier fails the deviation post} -setup {
+    set folder [makeDirectory post_dev_short]
+    deviation_records $folder {0.003 -0.005}
+    file delete [file join $folder carrier_10000]
+} -body {
+    run_post post_deviation.tcl $folder
+} -cleanup {
+    removeDirectory post_dev_short
+} -returnCodes error -match glob -result "*no readable file*"
 
 test post-discriminator-missing {a missing carrier fails} -setup {
     set folder [makeDirectory post_disc_short]

@@ -133,7 +133,32 @@ test kd-garbled {a level that is no number fails} -body {
 
 test kd-count {offsets and levels of unequal count fail} -body {
     model::demodulation_constant {-6000 0 6000} {0.21 0.30}
-} -returnCodes error -match glob -result "*fit needs*"
+} -returnCodes error -match glob -result "*3 carrier offsets against 2 levels*"
+
+test kd-one {a single carrier gives no slope} -body {
+    model::demodulation_constant {6000} {0.39}
+} -returnCodes error -match glob -result "*1 carrier offsets against 1 levels*"
+
+test kd-two {two carriers give their chord, 15 mV/kHz, in either order} -body {
+    list [format %.4f [model::demodulation_constant {-6000 6000} {0.21 0.39}]] \
+        [format %.4f [model::demodulation_constant {6000 -6000} {0.39 0.21}]] \
+        [format %.4f [model::demodulation_constant {-6000 6000} {0.39 0.21}]]
+} -result {15.0000 15.0000 -15.0000}
+
+test kd-two-unequal {two carriers 3 and 9 kHz apart read 10 and 20 mV/kHz, not their mean} -body {
+    list [format %.4f [model::demodulation_constant {0 3000} {0.30 0.33}]] \
+        [format %.4f [model::demodulation_constant {-3000 6000} {0.24 0.42}]]
+} -result {10.0000 20.0000}
+
+test kd-two-outer {the outer two of three even carriers give the three-point fit} -body {
+    set three [model::demodulation_constant {-6000 0 6000} {0.20 0.31 0.38}]
+    set two [model::demodulation_constant {-6000 6000} {0.20 0.38}]
+    format %.6f [expr {$three - $two}]
+} -result {0.000000}
+
+test kd-two-same {two carriers at one frequency fail} -body {
+    model::demodulation_constant {6000 6000} {0.30 0.39}
+} -returnCodes error -match glob -result "*both carriers sit at*"
 
 test error-both-ways {the error is the same above and below the reference} -body {
     list [format %.3f [model::error_pct 11.0 10.0]] [format %.3f [model::error_pct 9.0 10.0]] [format %.3f [model::error_pct 20.0 10.0]]
