@@ -225,8 +225,8 @@ proc model::error_pct {value reference} {
 
 # Least-squares slope of the output levels against the carrier offsets,
 # in mV/kHz, from offsets in Hz and levels in volts. Two carriers give the
-# chord between them, which is the least-squares slope of any set of
-# carriers spaced evenly between and including them.
+# chord between them, which is also the least-squares slope of three evenly
+# spaced carriers whose outer two they are (not of four or more).
 proc model::demodulation_constant {offsets levels} {
     if {[llength $offsets] != [llength $levels] || [llength $offsets] < 2} {
         error "model: [llength $offsets] carrier offsets against [llength $levels] levels"
