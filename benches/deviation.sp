@@ -5,6 +5,12 @@ buffer following at the widest deviation
 .param offset=0
 vsig sp sn dc 0 sin(0 2m {carrier + offset})
 
+* ngspice's step control at trtol 70, ten times its default: the step may
+* carry ten times the estimated truncation error, as reltol 1e-3 would allow,
+* while each Newton solve and the operating point keep the configuration's
+* reltol 1e-4. It takes half the time points (Bench CPU times).
+.options trtol=70
+
 * dout is averaged over whole carrier periods from 150 us. Records cut at
 * 200 us read within 0.1 mV of the same records at 250 us.
 .save v(dout) v(xtop.xfilt.lp)

@@ -53,7 +53,10 @@ end
 # transistor demodulation constant
 # A carrier whose operating point fell back to a transient one leaves the
 # stored levels wherever the ramp put them, so such a run gives no figure.
-measure::require_direct_op [carrier_sweep transistors $whole_chain transistors]
+# The transistors' step control runs at trtol 70, ten times ngspice's
+# default, as in the whole-chain benches: half the time points, while each
+# Newton solve and the operating point keep the configuration's reltol.
+measure::require_direct_op [carrier_sweep transistors "$whole_chain\n.options trtol=70" transistors]
 
 proc carrier_levels {prefix} {
     global folder offsets carrier settled

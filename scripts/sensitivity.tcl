@@ -249,6 +249,37 @@ proc sensitivity::next_level {bracket factor} {
     return [expr {sqrt($failing * $passing)}]
 }
 
+# Whether a level lies near the sensitivity: its error count, projected
+# over the whole bit count of a level, within a factor of ten of the limit.
+# A failing level stops at its first error over the limit, so its count is
+# scaled up from the bits it ran; a passing level ran them all.
+proc sensitivity::near {errors bits total limit} {
+    foreach {name value} [list errors $errors bits $bits total $total limit $limit] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "sensitivity: $name $value is not a count"
+        }
+    }
+    if {$bits == 0 || $bits > $total || $limit == 0} {
+        error "sensitivity: $errors errors in $bits of $total bits against a limit of $limit can't be projected"
+    }
+    set projected [expr {double($errors) * $total / $bits}]
+    return [expr {$projected >= 0.1 * $limit && $projected <= 10.0 * $limit}]
+}
+
+# Whether a bracket is closed to the resolution: both ends known and their
+# ratio no more than the resolution, within a part in 1e9 so that a step of
+# exactly the resolution closes it.
+proc sensitivity::closed {bracket resolution} {
+    lassign $bracket failing passing
+    if {$failing eq {} || $passing eq {}} {
+        return 0
+    }
+    if {$failing >= $passing} {
+        error "sensitivity: failing level $failing is not below passing level $passing"
+    }
+    return [expr {$passing / $failing <= $resolution * (1.0 + 1e-9)}]
+}
+
 # The level at which a monotonic figure reaches a target, by linear
 # interpolation in the logarithm of the level between the two levels that
 # straddle it. Levels are given in increasing order.

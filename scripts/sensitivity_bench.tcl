@@ -321,6 +321,12 @@ proc level_errors {level} {
     return [list $errors $bits]
 }
 
+# Until both ends are known, the next level is a step of the resolution
+# beyond a level near the sensitivity, which closes the bracket if that
+# level's outcome turns, and a step of the bracket factor beyond a level far
+# from it. A closed bracket wider than the resolution is split at its
+# geometric mean. A passing level costs the whole bit count, so the small
+# step near the sensitivity saves the passing levels of a wide bracket.
 set bracket {{} {}}
 set level $start_level
 set runs 0
@@ -328,15 +334,20 @@ while {1} {
     lassign [level_errors $level] errors bits
     incr runs
     set bracket [sensitivity::narrow $bracket $level $errors $sensitivity::error_limit]
-    lassign $bracket failing passing
-    if {$failing ne {} && $passing ne {} && $passing / $failing <= $resolution} {
+    if {[sensitivity::closed $bracket $resolution]} {
         break
     }
     if {$runs >= 12} {
         error "$bench: no bracket after $runs levels, last $bracket"
     }
-    set level [sensitivity::next_level $bracket $bracket_factor]
+    if {[sensitivity::near $errors $bits $sensitivity::bits $sensitivity::error_limit]} {
+        set factor $resolution
+    } else {
+        set factor $bracket_factor
+    }
+    set level [sensitivity::next_level $bracket $factor]
 }
+lassign $bracket failing passing
 report failing_uv_rms [expr {1e6 * $failing}]
 report noise_scale_at_sens [sensitivity::scale_at $calibration_levels $noise_scales $passing]
 report sens_uv_rms [expr {1e6 * $passing}]

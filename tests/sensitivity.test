@@ -211,6 +211,38 @@ test next-level-empty {an empty bracket fails} -body {
     sensitivity::next_level {{} {}} 1.5
 } -returnCodes error -match glob -result "*empty bracket*"
 
+test near-known {a level near the limit and one far from it, passing and failing} -body {
+    list [sensitivity::near 11 7000 10000 10] [sensitivity::near 22 2000 10000 10] \
+        [sensitivity::near 1 10000 10000 10] [sensitivity::near 0 10000 10000 10] \
+        [sensitivity::near 37 1000 10000 10]
+} -result {1 0 1 0 0}
+
+test near-edges {the projection's ends, 1 and 100 errors for a limit of 10} -body {
+    list [sensitivity::near 10 1000 10000 10] [sensitivity::near 11 1000 10000 10] \
+        [sensitivity::near 1 10000 10000 10] [sensitivity::near 1 9000 10000 10]
+} -result {1 0 1 1}
+
+test near-garbled {a count that is no count, or bits beyond the whole, fails} -body {
+    list [catch {sensitivity::near 1.5 1000 10000 10}] [catch {sensitivity::near 3 0 10000 10}] \
+        [catch {sensitivity::near 3 12000 10000 10}] [catch {sensitivity::near -1 1000 10000 10}] \
+        [catch {sensitivity::near {} 1000 10000 10}]
+} -result {1 1 1 1 1}
+
+test closed-known {a bracket of exactly the resolution, made by a step of it, is closed} -body {
+    list [sensitivity::closed [list 30e-6 [expr {30e-6 * 1.12}]] 1.12] \
+        [sensitivity::closed [list [expr {20e-6 / 1.12}] 20e-6] 1.12] \
+        [sensitivity::closed {30e-6 34e-6} 1.12] [sensitivity::closed {30e-6 33e-6} 1.12]
+} -result {1 1 0 1}
+
+test closed-open {a bracket with an end unknown is open} -body {
+    list [sensitivity::closed {{} 30e-6} 1.12] [sensitivity::closed {30e-6 {}} 1.12] \
+        [sensitivity::closed {{} {}} 1.12]
+} -result {0 0 0}
+
+test closed-inverted {a failing end above the passing end fails} -body {
+    sensitivity::closed {33e-6 30e-6} 1.12
+} -returnCodes error -match glob -result "*not below passing level*"
+
 test level-for-known {halfway in log between 10 and 40 uV} -body {
     format %.4g [sensitivity::level_for {5e-6 10e-6 40e-6} {80e-3 60e-3 20e-3} 40e-3]
 } -result 2e-05
