@@ -122,6 +122,8 @@ Note that signoff's own table and values.csv label every row of the models confi
 
 Where the record kept from that run lacks a figure, the sections below take it from the rerun on commit 732d1d6: a signoff run of the models configuration made by .ci/run on a clean clone outside the project's CI, on a slower host. Its circuit, decks and seeds are those of a7282a7, with the same extracted limiter, and every figure of it that was compared with that run's record (the limiter rows and their mismatch ranges, the block currents, buffer_following, lim_noise and sensitivity) is equal. Its three powerup runs ran past signoff's time limit and give no figure.
 
+Since those runs the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). Each of those benches was run once at ss by signoff sim on the tree that became commit 1f1639c, outside CI, and compared with a clean-clone .ci/run of commit cb8a27b, whose decks were those before the change: the 20 duty samples moved by -0.05 to +0.12 % (50.09 to 50.92 %), demod_kd by -0.04 % (15.76 mV/kHz), demod_linearity from 1.507 to 1.542 %, every discriminator level rose by 0.5 to 1.2 mV, buffer_following went from 23.95 to 23.97 mV and model_kd_error from 5.781 to 5.815 %. The tables below keep the a7282a7 figures of those rows. The sensitivity row comes from the present search, run by signoff sim at each corner on commit 1f1639c (Sensitivity).
+
 .. list-table::
    :header-rows: 1
    :widths: 22 11 11 17 8 10 21
@@ -240,10 +242,10 @@ Where the record kept from that run lacks a figure, the sections below take it f
      - met
    * - sensitivity (stretch), 1e-3 bit errors
      - at most 15 uV rms
-     - 27.11 uV rms
-     - 33.20 uV rms (ff)
+     - 26.79 uV rms
+     - 33.60 uV rms (ff)
      - envelope model
-     - a7282a7, models
+     - 1f1639c, signoff sim
      - not met
    * - buffer_following (own), dout against the filtered pdp at +-10 kHz
      - at most 5 mV
@@ -491,7 +493,7 @@ The items below are open in commit a7282a7. None of them is waived.
    * - Item
      - State and reason
    * - sensitivity (stretch)
-     - Not met. The complex-envelope model gives 27.1, 20.0 and 33.2 uV rms at tt, ss and ff against 15 uV, because the limiter's own noise over its whole bandwidth takes over at weak signals (Sensitivity).
+     - Not met. The complex-envelope model gives 26.8, 20.0 and 33.6 uV rms at tt, ss and ff against 15 uV (signoff sim on commit 1f1639c), because the limiter's own noise over its whole bandwidth takes over at weak signals (Sensitivity).
    * - lim_gain_mismatch and lim_flow_mismatch (own)
      - Not met in one sample. ss sample 12 of limiter_ac finds its whole-chain operating point only by the transient fallback and gives no figure. Every other sample meets both rows (design notes, whole-chain operating point at ss).
    * - buffer_following (own)

@@ -81,7 +81,7 @@ Record and search
 
 The bits come from the linear congruential generator of scripts/sensitivity.tcl with seed 20261, in ten chunks of 1,000 bits, each a run of its own with its own noise seeds and a lead of 272.5 us. Every level runs the same bits and the same noise. dout is sampled at each bit centre plus a delay, and each chunk is sliced at the mean of its samples, as in the fsk2 bench, because the noise pulls both levels towards the detector's output for noise alone. The delay (0 to 200 us in 5 us steps) is the one at which a noiseless 64-bit record through the IF filter at 30 uV opens its eye widest. A level passes with at most 10 errors in 10,000 bits, and fails at its 11th error, which ends its record.
 
-The search starts at 30 uV rms and steps by a factor of 1.5 until one level passes and one fails. It then takes the geometric mean of the two until they lie within a factor of 1.12, and sens_uv_rms is the lowest passing level.
+The search starts at 30 uV rms. Until one level passes and one fails, it steps from the last level by the resolution, a factor of 1.12, if that level lies near the sensitivity, and by a factor of 1.5 if it lies far from it. A level is near when its error count, projected over 10,000 bits, lies within a factor of ten of the limit of 10 errors, that is 1 to 100 errors; a failing level's count is scaled up from the bits it ran. Once both ends are known, the search takes their geometric mean until they lie within a factor of 1.12, and sens_uv_rms is the lowest passing level. A passing level runs all 10,000 bits, so the small step near the sensitivity spares the passing levels of a wide bracket. The runs of commits 85bf8a6 and a7282a7 below stepped by 1.5 in both cases.
 
 Results
 -------
@@ -110,6 +110,18 @@ tt      30.00: 2 in 10,000. 20.00: 13 in 1,000. 24.49: 11 in 2,000. 27.11: 12 in
 ss      30.00: 0 in 10,000. 20.00: 11 in 4,000. 24.49: 4 in 10,000. 22.13: 9 in 10,000
 ff      30.00: 12 in 5,000. 45.00: 0 in 10,000. 36.74: 1 in 10,000. 33.20: 12 in 10,000
 ======  ==========================================================================
+
+On the present search (commit 1f1639c, whose circuit is that of a7282a7) the bench was run by `signoff sim -j 1 --samples 0 --out DIR signoff/fmfskifstrip.toml sensitivity --corner C` at each corner, the three at the same time and outside CI, while two powerup runs shared the host for the first 17 minutes. It gives a sensitivity of 26.79, 20.00 and 33.60 uV rms at tt, ss and ff, with the highest failing level at 23.92, 17.86 and 30.00 uV rms and noise scales of 1.251, 1.230 and 1.278. The levels run were:
+
+======  ==========================================================================
+Corner  Level (uV rms): errors in bits
+======  ==========================================================================
+tt      30.00: 1 in 10,000. 26.79: 6 in 10,000. 23.92: 12 in 8,000
+ss      30.00: 0 in 10,000. 20.00: 8 in 10,000. 17.86: 14 in 3,000
+ff      30.00: 11 in 7,000. 33.60: 4 in 10,000
+======  ==========================================================================
+
+The ss figure is that of the a7282a7 run. At ff the search ran 17 records of 1,000 bits where it ran 37 in the clean-clone .ci/run of commit cb8a27b, and the figure rose from 33.20 to 33.60 uV rms, within the search's resolution. The runs took 3,156, 2,652 and 2,045 s from the first deck to the last log.
 
 The CPU time is the user and system time of the whole signoff sim, which includes the block simulations (about 25 s), the two noisy passband records (150 to 180 s of wall time) and 22 to 35 envelope records of 1,000 bits (about 25 s each). It stays under the fsk2 record's 1,900 s, so sensitivity is a bench of the models configuration and runs at every corner.
 

@@ -35,7 +35,7 @@ The figures below come from a `signoff run` of both configurations on commit a72
 | model_phase_slope (own), model tank phase slope against 2Q/f0 | at most 1 % | 0.41 % | 0.44 % (ss) | model | met |
 | model_step (own), model steps per carrier period | at least 100 | 100.0 | 100.0 | model | met |
 | lim_noise (stretch), input noise at 455 kHz | at most 40 nV/rtHz | 30.01 nV/rtHz | 32.19 nV/rtHz (ff) | extracted limiter | met |
-| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 27.1 uV | 33.2 uV (ff) | complex-envelope model, calibrated against the passband model | not met, stretch (Sensitivity) |
+| sensitivity (stretch), 1e-3 bit errors | at most 15 uV rms | 26.8 uV | 33.6 uV (ff) | complex-envelope model, calibrated against the passband model; signoff sim of the sensitivity bench on commit 1f1639c | not met, stretch (Sensitivity) |
 | lim_gain_mismatch (own), 20 samples a corner | at least 60 dB | 69.22 to 72.93 dB | 64.90 dB (ff); ss sample 12 gives no figure, its operating point fell back | extracted limiter | open |
 | lim_flow_mismatch (own), 20 samples a corner | at most 20 kHz | 3.97 to 5.68 kHz | 12.38 kHz (ff); ss sample 12 gives no figure | extracted limiter | open |
 | buffer_following (own), dout against the filtered pdp | at most 5 mV | 24.72 mV | 24.72 mV (tt) | extracted limiter, other blocks schematic | open, out of reach with the five-transistor OTA |
@@ -46,6 +46,8 @@ The figures below come from a `signoff run` of both configurations on commit a72
 | cell_range (own), pair A's 3 dB range | at least 40 mV | 51.0 mV | 42.1 mV (ss) | schematic cell | met |
 | level_loop_margin (own), level loop phase margin | at least 60 deg | 114.8 deg | 114.8 deg (ss) | schematic limiter | met |
 | dc_load_loop_margin (own), DC load loop phase margin | at least 60 deg | 106.3 deg | 103.9 deg (ss) | schematic limiter | met |
+
+Since that run the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). Each of those benches was run once at ss by signoff sim on the tree that became commit 1f1639c, outside CI, and compared with a clean-clone .ci/run of commit cb8a27b, whose decks were those before the change: the 20 duty samples moved by -0.05 to +0.12 % (50.09 to 50.92 %), demod_kd by -0.04 % (15.76 mV/kHz), demod_linearity from 1.51 to 1.54 %, buffer_following from 23.95 to 23.97 mV and model_kd_error from 5.78 to 5.81 %. The table keeps the a7282a7 figures of those rows. Its sensitivity row gives the present search's figures at every corner.
 
 Block currents at tt with a 1 mV carrier (supply bench): limiter 62.6 uA, driver 14.5 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA, 101.1 uA in all, which is 1.1 uA over the project's goal of 100 uA and within the 120 uA row. Each gain cell has a level loop on its output sources and a DC load on its summing nodes from the next cell's stored input mean (design notes, gain under mismatch, fourth attempt). The driver's single-ended stage has a built-in offset, so that its slicer rests in one state at DC and every duty sample finds its operating point directly (design notes, whole-chain operating point at ss). Over the 60 limiter_ac samples the extracted limiter's gain is 64.90 to 78.06 dB except in ss sample 12, whose operating point still falls back. Each cell's output offset is 8.5 to 12.7 mV (one sigma, extracted, Offset budget). At ff, 70 C and 1.14 V the extracted limiter gives 64.13 dB, and every crossing and the skewed corners sf and fs meet the limiter rows (Corner records, signoff sim of the crossings configuration on commit 5961c15, whose circuit differs only in the start source's length, which sets no operating point). The 2 ms strong-carrier run of the revised cell is in Corner records too. The drawn limiter measures 600.3 um by 523.3 um (signoff's area figure 314,230 um2) and is shown in doc/plots/fmfsk_limiter_layout.png.
 
