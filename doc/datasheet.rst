@@ -122,7 +122,7 @@ Note that signoff's own table and values.csv label every row of the models confi
 
 Where the record kept from that run lacks a figure, the sections below take it from the rerun on commit 732d1d6: a signoff run of the models configuration made by .ci/run on a clean clone outside the project's CI, on a slower host. Its circuit, decks and seeds are those of a7282a7, with the same extracted limiter, and every figure of it that was compared with that run's record (the limiter rows and their mismatch ranges, the block currents, buffer_following, lim_noise and sensitivity) is equal. Its three powerup runs ran past signoff's time limit and give no figure.
 
-Since those runs the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). Each of those benches was run once at ss by signoff sim on the tree that became commit 1f1639c, outside CI, and compared with a clean-clone .ci/run of commit cb8a27b, whose decks were those before the change: the 20 duty samples moved by -0.05 to +0.12 % (50.09 to 50.92 %), demod_kd by -0.04 % (15.76 mV/kHz), demod_linearity from 1.507 to 1.542 %, every discriminator level rose by 0.5 to 1.2 mV, buffer_following went from 23.95 to 23.97 mV and model_kd_error from 5.781 to 5.815 %. The tables below keep the a7282a7 figures of those rows. The sensitivity row comes from the present search, run by signoff sim at each corner on commit 1f1639c (Sensitivity).
+Since those runs the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). The clean-clone .ci/run of commit 44c0867, outside the project's CI on a slower host, ran them at every corner, and is compared here with the clean-clone .ci/run of commit db4a3b3, whose decks were those before the change. Duty reads 49.98 to 51.29 %, 50.09 to 50.92 % and 50.18 to 52.27 % at tt, ss and ff against 49.95 to 51.30 %, 50.06 to 50.97 % and 50.14 to 52.21 %. demod_kd reads 14.717, 15.760 and 13.433 mV/kHz, each within 0.04 % of its figure before. Every discriminator level moved by up to 1.3 mV, upward at tt and ss and in either direction at ff, so demod_linearity reads 1.458, 1.542 and 2.258 % against 1.388, 1.507 and 1.393 %, and the ff figure is less exact by that much. buffer_following reads 24.79, 23.97 and 24.54 mV against 24.72, 23.95 and 24.44 mV, and model_kd_error 5.513, 5.815 and 5.311 % against 5.773, 5.781 and 5.713 %. The tables below keep the a7282a7 figures of those rows. The sensitivity row comes from the present search, run by signoff sim at each corner on commit 1f1639c, and the CI run of 44c0867 read the same figures (Sensitivity).
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ The items below are open in commit a7282a7. None of them is waived.
    * - supply goal
      - The chain draws 101.1 uA at tt, within the 120 uA row and 1.1 uA over the project's goal of 100 uA. The bias block's fractions were not reworked.
    * - planted fault uncrossed_cancel_pair
-     - Built and not caught. With pair B of the driver's input cell wired straight, two ff samples read above 55 %, but one ss sample of the patched copy falls back to a transient operating point, so signoff sees an error of spec:duty rather than a failure. straight_cross_in_layout is caught by LVS, and small_quad_cap by fsk4_sep (Model parameters).
+     - Built and not caught. With pair B of the driver's input cell wired straight, two ff samples read above 55 %, but one ss sample of the patched copy falls back to a transient operating point and one ff sample stops with a time step too small at iref under the duty deck's trtol 70 (clean-clone .ci/run of commit 44c0867), so signoff sees an error of spec:duty rather than a failure. straight_cross_in_layout is caught by LVS, and small_quad_cap by fsk4_sep (Model parameters).
    * - duty cycle below 100 uV
      - Not measured. The driver stage's built-in offset skews the duty cycle more at weaker carriers (design review, D2).
    * - layout of the bias, driver, detector and filter

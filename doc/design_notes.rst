@@ -179,7 +179,7 @@ Time step failure at node iref
 Sign-off run past the CI time limit
    The project's CI of commit 00dd14a ran past its 7,200 s on a slower host, with 6,475 s in the spec check alone. signoff starts each bench's runs in the order in which the rows first name it, so the project's longest runs, three powerup runs of about 2,300 s, started last, and with all eight cores busy every whole-chain record cost about 2 s of CPU per simulated microsecond there. The project's rows now name the long benches first, the discriminator and deviation records end at 200 us, and the model bench runs only the two outer carriers (Bench CPU times, run order and record lengths). KLU, which cut a discriminator carrier's time by 9 % at tt, made the whole chain's operating point fall back to a transient one at ss, so only the powerup deck, which starts from zero without an operating point, uses it.
 
-   The project's CI of commit cb8a27b, which carries those cuts, ran past the limit again on a slow host (5,703 s in its spec check). With every core busy, the sign-off run's CPU time sets its length, and the whole-chain transients took about 3.6 Newton iterations a time point at some 300 time points a carrier period, and spent 80 % of their time in device load (one duty sample at tt, run by hand with three other runs). The duty, discriminator and deviation decks and the model bench's transistor carriers now run ngspice's step control at trtol 70 in place of 7, which takes about half the time points and leaves each Newton solve and the operating point at reltol 1e-4, and the sensitivity search steps by its resolution from a level near the sensitivity, which spares the passing levels of a wide bracket (Bench CPU times, step control and the sensitivity search). The extractor deck stopped at ss with a time step too small at iref, 1.09 us into its record, under trtol 70, so it keeps the default. The powerup deck under trtol 70 read settling times of 91.32, 183.63 and 64.63 us at tt, ss and ff against 86.93, 177.04 and 64.63 us: the looser step moves the charging of the stored levels enough to shift the time at which the duty cycle enters its band by up to 5 %, so it keeps the default too.
+   The project's CI of commit cb8a27b, which carries those cuts, ran past the limit again on a slow host (5,703 s in its spec check). With every core busy, the sign-off run's CPU time sets its length, and the whole-chain transients took about 3.6 Newton iterations a time point at some 300 time points a carrier period, and spent 80 % of their time in device load (one duty sample at tt, run by hand with three other runs). The duty, discriminator and deviation decks and the model bench's transistor carriers now run ngspice's step control at trtol 70 in place of 7, which takes about half the time points and leaves each Newton solve and the operating point at reltol 1e-4, and the sensitivity search steps by its resolution from a level near the sensitivity, which spares the passing levels of a wide bracket (Bench CPU times, step control and the sensitivity search). The extractor deck stopped at ss with a time step too small at iref, 1.09 us into its record, under trtol 70, so it keeps the default. The powerup deck under trtol 70 read settling times of 91.32, 183.63 and 64.63 us at tt, ss and ff against 86.93, 177.04 and 64.63 us: the looser step moves the charging of the stored levels enough to shift the time at which the duty cycle enters its band by up to 5 %, so it keeps the default too. The clean-clone .ci/run of commit 44c0867 then found two more costs at the corners that the checks at ss had left out: the discriminator's linearity at ff read 2.258 % against 1.393 %, because its five levels moved by up to 1.3 mV in either direction, and one duty run of the patched copy in the fault uncrossed_cancel_pair, ff sample 14, stopped with a time step too small at iref. Every run of the product's own decks in that run ended and met its rows. A step control checked at every corner, such as trtol 20 to 35, or a cheaper record is the fix that is not built yet (Bench CPU times).
 
 Layout
 ------

@@ -47,7 +47,7 @@ The figures below come from a `signoff run` of both configurations on commit a72
 | level_loop_margin (own), level loop phase margin | at least 60 deg | 114.8 deg | 114.8 deg (ss) | schematic limiter | met |
 | dc_load_loop_margin (own), DC load loop phase margin | at least 60 deg | 106.3 deg | 103.9 deg (ss) | schematic limiter | met |
 
-Since that run the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). Each of those benches was run once at ss by signoff sim on the tree that became commit 1f1639c, outside CI, and compared with a clean-clone .ci/run of commit cb8a27b, whose decks were those before the change: the 20 duty samples moved by -0.05 to +0.12 % (50.09 to 50.92 %), demod_kd by -0.04 % (15.76 mV/kHz), demod_linearity from 1.51 to 1.54 %, buffer_following from 23.95 to 23.97 mV and model_kd_error from 5.78 to 5.81 %. The table keeps the a7282a7 figures of those rows. Its sensitivity row gives the present search's figures at every corner.
+Since that run the duty, discriminator and deviation decks and the model bench's transistor carriers run ngspice's step control at trtol 70, and the sensitivity search steps by its resolution near the sensitivity (Bench CPU times, step control and the sensitivity search). The clean-clone .ci/run of commit 44c0867 (outside the project's CI, on a slower host, 5,840 s) ran them at every corner, against a clean-clone .ci/run of commit db4a3b3 whose decks were those before the change: duty reads 49.98 to 51.29 %, 50.09 to 50.92 % and 50.18 to 52.27 % at tt, ss and ff (52.21 % at worst before), demod_kd 14.72, 15.76 and 13.43 mV/kHz (each within 0.04 %), buffer_following 24.79, 23.97 and 24.54 mV, and model_kd_error 5.51, 5.81 and 5.31 %. demod_linearity reads 1.46, 1.54 and 2.26 % against 1.39, 1.51 and 1.39 %: the looser step moves each discriminator level by up to 1.3 mV, in either direction at ff, and the ff figure is that much less exact (design notes, sign-off run past the CI time limit). The table keeps the a7282a7 figures of those rows, and its sensitivity row gives the present search's figures at every corner.
 
 Block currents at tt with a 1 mV carrier (supply bench): limiter 62.6 uA, driver 14.5 uA, bias with iref 12.1 uA, detector 9.8 uA, filter 2.1 uA, 101.1 uA in all, which is 1.1 uA over the project's goal of 100 uA and within the 120 uA row. Each gain cell has a level loop on its output sources and a DC load on its summing nodes from the next cell's stored input mean (design notes, gain under mismatch, fourth attempt). The driver's single-ended stage has a built-in offset, so that its slicer rests in one state at DC and every duty sample finds its operating point directly (design notes, whole-chain operating point at ss). Over the 60 limiter_ac samples the extracted limiter's gain is 64.90 to 78.06 dB except in ss sample 12, whose operating point still falls back. Each cell's output offset is 8.5 to 12.7 mV (one sigma, extracted, Offset budget). At ff, 70 C and 1.14 V the extracted limiter gives 64.13 dB, and every crossing and the skewed corners sf and fs meet the limiter rows (Corner records, signoff sim of the crossings configuration on commit 5961c15, whose circuit differs only in the start source's length, which sets no operating point). The 2 ms strong-carrier run of the revised cell is in Corner records too. The drawn limiter measures 600.3 um by 523.3 um (signoff's area figure 314,230 um2) and is shown in doc/plots/fmfsk_limiter_layout.png.
 
